@@ -1,0 +1,123 @@
+Design review
+=============
+
+This table holds the design review's findings on the plan, together with the fix made to the plan for each one and the test or run that covers it. A row stays open while its covering test belongs to a cell or block that has not been built yet.
+
+DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice stand-in adder built from the plan's own circuit and sizes. DR-5 to DR-15 come from a reading of the fixed plan for failures at limits, at mode changes and in the budgets, done by hand calculation. The static reference figures in DR-15 were measured with OpenSTA on the kit's typical and slow Liberty and with ngspice on the kit's SPICE netlists. DR-16 comes from a reading of the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+     - Status
+   * - DR-1
+     - On the worst-case vector at ss, CO and S3 reach 240 mV only 659 and 663 ps after TAIL. The planned Td of 530 ps leaves them near 122 mV. Evaluation slows 2.0 times from tt to ss against 1.64 times for a long-channel inverter chain, and every carry net drives three pair gates.
+     - high
+     - Td is taken from an ss transient of the real carry chain with three pair-gate loads, with a margin of at least 1.15 (about 760 ps at ss). W is widened to Td plus hold and the budget table is updated.
+     - sense bench swing_mv at ss on the extracted egstm_add4_top (sense_swing), and a wake_ps figure for egstm_mmaj3_1 with three pair-gate loads at ss
+     - open, cell not built
+   * - DR-2
+     - At ss a top pair driven with about 300 mV does not steer the whole tail, so the swing decays along the carry chain (297, 281, 273 and 269 mV with 0.5 um pairs, down to 207 mV and S3 at 190 mV with a weaker tail). A single-cell bench with full-rail inputs still shows 300 mV.
+     - medium
+     - MCML benches drive top inputs at MCML levels from a copy of the cell, and logic-check levels for top inputs are MCML levels. The mmaj3_1 bench runs two cells in cascade at ss. Top pairs are sized to steer fully from 300 mV at ss.
+     - mbuf_1 bench (benches/mbuf_1.sp) at ss with its input from a copy of the cell, locked rows mbuf_1_swing and mbuf_1_rate. mmaj3_1 bench with two cells in cascade (mmaj3_1_swing).
+     - covered for egstm_mbuf_1. The mmaj3_1 cascade is open, cell not built.
+   * - DR-3
+     - A Verilog model written from Liberty cannot pulse, because the only function that matches the pulse generator's settled output is 0. The latches in egstm_add4_top's structural Verilog then never see CLK rise, and the logic check fails on A=0001.
+     - medium
+     - egstm_pgen_1's Verilog is a hand-written model of a pulse of width W on either input edge. Where logic and arcs cannot describe a pulse, the cell is judged by its own bench, with a written reason in signoff/egstm.toml. egstm_add4_top's logic check uses a behavioural adder model and its structural netlist serves LVS.
+     - pgen_1 bench (locked row pgen_1_high) for the cell. ``signoff run --only logic`` on egstm_add4_top with A=0001 for the block.
+     - covered for egstm_pgen_1. The egstm_add4_top part is open, block not built.
+   * - DR-4
+     - The planned fault "pulse track off pitch" shifts the template, which moves every cell's track together, so egstm_add4 LVS still passes. A shift of one cell by less than the track width still overlaps its neighbours. The plan's 0.42 um is also not the tech LEF's Metal2 pitch (Metal2 is vertical at 0.48 um).
+     - medium
+     - spec/template.tcl states the 0.42 um grid of the flow's horizontal Metal2 tracks as the pulse track's own grid. Two fault entries are planned. The template shift must fail the template check, and one MCML cell's track moved by 0.42 um must fail the template check and egstm_add4 LVS.
+     - test cases of checks/template.tcl with the track moved by one grid step (0.42 um) and by 5 nm. The faults check with both entries.
+     - grid and template check covered. Both fault entries are open until the MCML macro exists, because the second one must fail egstm_add4 LVS.
+   * - DR-5
+     - A0 rises at 0 ps and CI at 600 ps at tt. The OR merges the two pulses and the sense clock rises once, at about 560 ps, before CI has changed, so S=0000 is held where 0001 is right. At ss a skew of 300 ps already fails. Raised again in the second reading.
+     - high
+     - The block's port table states that the inputs of one operation change within S = 100 ps and that operations are at least one bit apart. Td includes S.
+     - skew bench on the extracted egstm_add4_top at tt and ss, edges spread over 100 ps in both orders (locked row skew_errors)
+     - open, block not built
+   * - DR-6
+     - After power-up with A=0000, B=1111, CI=0 and the carry-in pattern 0000111000, no pulse fires for four bits, so the latches show whatever state they powered up in. A bench that presets them to the right values hides this. Raised again in the second reading.
+     - high
+     - A START port with its own egstm_pgen_1 feeds the OR tree. The pattern bench starts every latch wrong and toggles START once before the first bit.
+     - pattern bench (locked row pattern_errors)
+     - open, block not built
+   * - DR-7
+     - In a carry-lookahead adder P comes from an mxor2_1 and reaches egstm_mgen_1's lower pair at about 300 mV. With P=1 and C=1 a 10% leak to the G side drops a 300 mV swing to 240 mV. A bench with full-rail P shows none of this. Raised again in the second reading.
+     - medium
+     - The lower pair is sized for small overdrive. The mgen_1 bench and the logic check drive P from an egstm_mxor2_1.
+     - mgen_1 bench (locked row mgen_1_swing)
+     - open, cell not built
+   * - DR-8
+     - A tail sized for 15 uA at ss gives 15 uA x 19.6 kohm = 294 mV, under the 300 mV rows before any steering loss. A DC bias below VDD in a later conventional mode would leave 200 to 230 mV.
+     - high
+     - Every tail is sized on its own stack for 330 mV at ss with TAIL at VDD. The bias cell is a replica loop whose output can reach VDD, and benches record the swing at its output once it exists.
+     - swing_mv of every MCML bench at ss, starting with mbuf_1 (mbuf_1_swing)
+     - open, the other MCML cells and the bias cell not built
+   * - DR-9
+     - The pulse path was budgeted at 160 ps at ss, but the kit's Liberty gives 390 to 720 ps for the pulse generator's logic, the OR tree and the TAIL buffer. The sense clock then falls 2.0 to 2.25 ns after the edge and the five sense amplifiers precharge in the next bit. A repeated bit then costs 10 to 15% of a transition bit against the 10% row.
+     - high
+     - P is budgeted from Liberty. egstm_dly_1 delays only its rising edge (X is A and A delayed), so the sense clock falls with TAIL. A bit rule is added to the architecture's One evaluation section.
+     - pattern bench idle_energy_pct at ss (pattern_idle_energy), and egstm_dly_1's fast falling arc in its Liberty
+     - open, cells not built
+   * - DR-10
+     - A 20 kohm rhigh load is 7 um end to end and cannot stand in the 3.34 um between the rails. Every MCML cell would then be at least 15 sites (27 um2) against 8 for the kit's xor2_1, and the block about five times the reference.
+     - medium
+     - Loads of about 9 kohm (2.6 um body, 8.8 kohm at tt and 8.6 kohm at ss in ngspice) lie flat above the NMOS network and never set the width. Tails are raised about 2.3 times. The architecture's Budgets section gives an area target for every cell.
+     - the Cell areas table, from lvs's CELL.area_um2 beside the kit's cells, for every MCML cell
+     - open. egstm_mbuf_1 and egstm_pgen_1 are entered with their measured figures pending, the other cells are not built.
+   * - DR-11
+     - "Td is 70% of W" gives Td = 700 ps at ss with W = 1000 ps, only 1.06 times the 659 ps evaluation instead of 1.15 times, and extraction adds about 13% for each fF on the carry nodes.
+     - medium
+     - Td, W and the bit are stated once as rules in the architecture's One evaluation section, and Td is measured on the extracted block.
+     - sense bench swing_mv at ss (sense_swing)
+     - open, block not built
+   * - DR-12
+     - CI allows 6 minutes for characterisation, but the sense amplifiers' setup and hold tables on the kit's grid need about 6,500 ngspice runs (about 14 minutes on 2 cores). Layout faults rebuilt with a full ``make`` cost about 30 minutes more.
+     - medium
+     - Each fault builds only what its check reads, the constraint grids are chosen to fit, and stage times are measured on a 2-core run.
+     - CI stage times from a 2-core run, recorded in the documentation
+     - open, no 2-core run recorded yet
+   * - DR-13
+     - An exact mirror of a cross-coupled pair shorts its sense nodes where the cross-over meets the axis. A working latch therefore always leaves unmatched area (one Via1 cut is 0.036 um2), and a 0 um2 row could never pass.
+     - medium
+     - The cross-over runs in a strip outside the legs' stated window. The window is held to zero unmatched area and the two sense nodes' extracted capacitance to 2%.
+     - mirror check tests and the sa_mirror bench (locked rows sa_1_mirror and sa_1_node_match)
+     - open, cell not built
+   * - DR-14
+     - signoff plants a patch in a copy but builds nothing. A patch to cells/egstm_sa_1/egstm_sa_1.tcl is then judged on the clean GDS, LVS passes and the fault is not caught.
+     - medium
+     - Every layout-source fault entry has a build that remakes the touched cell, and the macro that contains it.
+     - signoff's faults check on each entry as it is added
+     - open, applies to each layout fault entry as it is added
+   * - DR-15
+     - The plan took the static reference adder as about 250 ps at tt. OpenSTA gives 609 ps (Yosys and ABC mapping, 207 um2) and 652 ps (xor2, and2 and a21o per bit, 203 um2) at tt, 946 and 1015 ps at ss, and about 170 to 200 fJ per 2 ns cycle at 50% input activity. In ngspice the worst-case vector takes 467 to 514 ps at tt and 747 to 807 ps at ss, at 68 to 104 fJ per CI edge. The self-timed adder is then 1.5 to 2 times slower on that vector, not 2.6 times faster, and draws about nine times the energy per transition.
+     - medium
+     - The architecture's Budgets section states the measured reference, the changed expectation and where the energy goes.
+     - compare bench on the extracted egstm_ref_add4 and egstm_add4_top
+     - open, block not built
+   * - DR-16
+     - With the sense clock ending at TAIL's fall, CLK is high only for W minus Td (100 ps at tt and 140 ps at ss in the budget). Deciding, switching the output inverter and closing the NOR latch take about 190 ps at tt and 270 ps at ss, so the latches keep their old state. The sense and pattern rows fail while the sa_1 bench, whose CLK stays high, passes.
+     - high
+     - W is Td plus the sense amplifier's least CLK-high time, measured at ss with a 240 mV input and five clock loads. It is carried as CLK's min_pulse_width in Liberty, where signoff's arcs check proves it and fails it 30% short. egstm_dly_1 drives its load with a sharp edge, and the bit rule counts S.
+     - sa_1 Liberty min_pulse_width and its arcs items, sense and pattern benches at ss
+     - open, cell not built
+
+Second reading
+--------------
+
+A second reading of the plan, filed as an issue, raised three cases: an input that changes during another input's pulse, latches holding arbitrary values after power-up with steady inputs, and egstm_mgen_1 passing only with full-rail P. They are DR-5, DR-6 and DR-7 and are not entered twice. For each one the plan's fix holds by reading. Nothing has been simulated for them yet, and their benches wait for egstm_add4_top and egstm_mgen_1.
+
+Not yet reviewed
+----------------
+
+Sense-amplifier kickback and offset, the sense amplifier's Liberty arcs and DRC were not part of this review. They are left to the benches and to each cell's own issue, and the offset has its locked rows (sa_1_offset and sa_2_offset).

@@ -1,0 +1,48 @@
+# Build one cell into build/: mag, gds and lef
+
+namespace eval egstm {
+
+    # Row cells sit on CoreSite; MCML cells are blocks of the same height
+    proc cell_class {cell class} {
+        property LEFclass $class
+        if {$class eq "CORE"} {
+            property LEFsite [spec site_name]
+        }
+        property LEFsymmetry "X Y"
+    }
+
+    proc build {cell} {
+        variable root
+        set build [file join $root build]
+        foreach folder {gds lef} {
+            file mkdir [file join $build $folder]
+        }
+
+        # Start from an empty folder, because Magic would load a stale layout of the same name
+        set mag [file join $build mag $cell]
+        file delete -force $mag
+        file mkdir $mag
+        cd $mag
+
+        variable top $cell
+        uplevel #0 [list source [file join $root cells $cell $cell.tcl]]
+        load $cell -silent
+        box values 0 0 0 0
+        draw_$cell
+
+        select top cell
+        writeall force
+        gds write [file join $build gds $cell.gds]
+        rhigh_layers [file join $build gds $cell.gds]
+        lef write [file join $build lef $cell.lef]
+    }
+}
+
+# Batch entry: magic -dnull -noconsole -rcfile <kit magicrc> magic/egstm.tcl, with EGSTM_CELL set
+if {[info exists ::env(EGSTM_CELL)]} {
+    if {[catch {egstm::build $::env(EGSTM_CELL)} message]} {
+        puts stderr "egstm build $::env(EGSTM_CELL): $message"
+        exit 1
+    }
+    quit -noprompt
+}

@@ -1,0 +1,46 @@
+# egstm
+
+egstm is a library of self-timed MOS current-mode logic (ST-MCML) arithmetic
+cells for the IHP SG13G2 process. The cells sit in 3.78 um rows beside the
+kit's sg13g2_stdcell. An MCML gate steers a tail current through a
+differential NMOS network into two rhigh loads, and in the self-timed form
+its tail is driven by a full-rail pulse that an input transition starts, so a
+gate draws current only while it evaluates. The circuits follow "Self-Timed
+MOS Current Mode Logic for Digital Applications" (Anis and Elmasry), re-sized
+for the 1.2 V sg13_lv devices.
+
+## Cells
+
+| Cell | Kind | What it is |
+|---|---|---|
+| egstm_pgen_1 | row cell (CoreSite) | pulse on either edge of A, the input-transition pulse generator |
+| egstm_mbuf_1 | MCML block, row height | differential buffer with a pulsed tail |
+
+The other cells of the plan are listed in signoff/pending until they are built.
+
+Every layout is generated from Tcl: spec/template.tcl holds the row
+template, magic/ the procs that draw frames, devices (through the kit's
+generators), wires and pins, and cells/CELL/CELL.tcl each cell. The
+schematics in cells/CELL/CELL.spice are written from the circuits and never
+read back from the layouts.
+
+## Use
+
+    make          # build every cell into build/ (mag, gds, lef)
+    make check    # project tests, template check, then signoff run
+
+`make views` copies the built LEF over the committed lef/ after a layout
+change.
+
+## Tools
+
+The build needs Tcl 8.6 with tcltest, GNU make, Magic 8.3, netgen, ngspice 45
+and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The kit's
+run_drc.py runs inside sign-off.
+
+Sign-off is the installed command `signoff`, configured by
+signoff/egstm.toml, which includes signoff/egstm.limits.toml (a locked copy
+of the specification's corners and limits). `make check` ends with
+`signoff run signoff/egstm.toml`. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed, with its
+reason, in signoff/pending, which CI prints after each run.
