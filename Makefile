@@ -10,9 +10,12 @@ PROCS   := $(wildcard magic/*.tcl) spec/template.tcl
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views template-check test check clean
+BLOCK       := build/block/egstm_pulse_blk
+BLOCK_CELLS := egstm_pgen_1
 
-all: $(GDS)
+.PHONY: all block views template-check test check clean
+
+all: $(GDS) block
 
 .SECONDEXPANSION:
 
@@ -22,6 +25,20 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(PROCS)
 	EGSTM_CELL=$* $(MAGIC) magic/egstm.tcl </dev/null >build/log/$*.magic.log 2>&1 \
 	    || { tail -20 build/log/$*.magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# Row-cell block, placed and routed, then merged with the cells' GDS
+block: $(BLOCK).gds
+
+$(BLOCK).odb $(BLOCK).def &: block/flow.tcl block/pulse_or.v $(BLOCK_CELLS:%=build/lef/%.lef)
+	@mkdir -p build/log
+	openroad -exit -no_init block/flow.tcl </dev/null >build/log/egstm_pulse_blk.openroad.log 2>&1 \
+	    || { tail -20 build/log/egstm_pulse_blk.openroad.log; exit 1; }
+
+$(BLOCK).gds: block/merge.tcl $(BLOCK).def $(BLOCK_CELLS:%=build/gds/%.gds)
+	@mkdir -p build/log
+	$(MAGIC) block/merge.tcl </dev/null >build/log/egstm_pulse_blk.magic.log 2>&1 \
+	    || { tail -20 build/log/egstm_pulse_blk.magic.log; exit 1; }
+	@test -s $@
 
 # Copy the built LEF over the committed views
 views: $(GDS)
@@ -36,7 +53,7 @@ template-check: $(GDS)
 test: $(GDS)
 	tclsh tests/all.tcl
 
-check: test template-check
+check: test template-check block
 	signoff run signoff/egstm.toml
 
 clean:

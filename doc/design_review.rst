@@ -38,7 +38,7 @@ DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice 
      - medium
      - spec/template.tcl states the 0.42 um grid of the flow's horizontal Metal2 tracks as the pulse track's own grid. Two fault entries are planned. The template shift must fail the template check, and one MCML cell's track moved by 0.42 um must fail the template check and egstm_add4 LVS.
      - test cases of checks/template.tcl with the track moved by one grid step (0.42 um) and by 5 nm. The faults check with both entries.
-     - grid and template check covered. Both fault entries are open until the MCML macro exists, because the second one must fail egstm_add4 LVS.
+     - grid and template check covered. Both faults are entries (track_off_grid, mbuf_track_moved) and fail the template check. The second one's egstm_add4 LVS part is open until the macro exists.
    * - DR-5
      - A0 rises at 0 ps and CI at 600 ps at tt. The OR merges the two pulses and the sense clock rises once, at about 560 ps, before CI has changed, so S=0000 is held where 0001 is right. At ss a skew of 300 ps already fails. Raised again in the second reading.
      - high
@@ -98,7 +98,7 @@ DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice 
      - medium
      - Every layout-source fault entry has a build that remakes the touched cell, and the macro that contains it.
      - signoff's faults check on each entry as it is added
-     - open, applies to each layout fault entry as it is added
+     - applied to both track faults, whose builds remake egstm_mbuf_1 only. Each later layout fault follows it.
    * - DR-15
      - The plan took the static reference adder as about 250 ps at tt. OpenSTA gives 609 ps (Yosys and ABC mapping, 207 um2) and 652 ps (xor2, and2 and a21o per bit, 203 um2) at tt, 946 and 1015 ps at ss, and about 170 to 200 fJ per 2 ns cycle at 50% input activity. In ngspice the worst-case vector takes 467 to 514 ps at tt and 747 to 807 ps at ss, at 68 to 104 fJ per CI edge. The self-timed adder is then 1.5 to 2 times slower on that vector, not 2.6 times faster, and draws about nine times the energy per transition.
      - medium
@@ -111,6 +111,54 @@ DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice 
      - W is Td plus the sense amplifier's least CLK-high time, measured at ss with a 240 mV input and five clock loads. It is carried as CLK's min_pulse_width in Liberty, where signoff's arcs check proves it and fails it 30% short. egstm_dly_1 drives its load with a sharp edge, and the bit rule counts S.
      - sa_1 Liberty min_pulse_width and its arcs items, sense and pattern benches at ss
      - open, cell not built
+
+Review of the first cells
+-------------------------
+
+Drawing egstm_pgen_1 and egstm_mbuf_1 changed the plan in five places: the pulse generator became one AOI22 (Y = A xor D) with no output inverter, the loads lie over the N-well so their body is VDD, the mbuf_1 pair shrank to 0.8 um with a 0.45/0.3 um tail, the MCML logic check takes a 1 as within 150 mV of VDD, and Metal1 pins sit on the tech LEF's 0.48 um Metal2 pitch. One reviewer read the requirements and the plan with these changes and checked them by hand calculation and ngspice runs on schematics and stand-ins (nothing on the extracted layouts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+     - Status
+   * - DR-17
+     - With the 0.55 um chain the pulse at Y is 1038/963 ps wide at ss, and a stand-in of the plan's OR tree (nor3_1, nand3_1, buf_8 into 45 fF) stretches it by 290 ps at ss and 180 ps at tt. TAIL then falls 1.93 ns after A at ss, and with 100 ps of skew and 167 ps of load recovery the bit is 2.2 ns against 2 ns. The precharge of the transition bit then lands in the next, repeated bit.
+     - high
+     - W is set at the TAIL net rather than at Y. The chain is shortened to L = 0.44 um, which the stand-in puts at about 550 ps of TAIL at tt and a bit of about 1.9 ns at ss.
+     - pgen_1 bench (width at Y, recorded); a TAIL width and A-to-TAIL-fall figure on the extracted block, and the pattern bench at ss
+     - chain changed; the block-level test is open, block not built
+   * - DR-18
+     - MCML input levels on every pin fail stacked cells that work: a stand-in XOR with both inputs at 300 mV sags its 1 by 173 to 288 mV at tt, and a majority gate with A and B at 300 mV reads a wrong 0. In the adder A and B are full rail and only the carry is low swing.
+     - medium
+     - Levels are set per pin. Lower inputs that are full rail in the adder get full-rail levels, top inputs MCML levels, and the sum gate's lower input (P) MCML levels at each corner's own swing, or its tt case moves to the mxor2_1 bench.
+     - logic check of the extracted mxor2_1 and mmaj3_1 at tt and ss
+     - open, cells not built
+   * - DR-19
+     - A stack sized to exactly 330 mV at ss steers 94% of its tail from a 300 mV input, so its 0 sits about 309 mV below VDD on the schematic and about 299 mV after a 3% extraction loss, against the check's 300 mV.
+     - medium
+     - The worst path of every stack is sized for at least 350 mV at ss on the schematic. egstm_mbuf_1 already gives 375 mV at ss after extraction.
+     - logic check at ss on each extracted MCML cell
+     - met for egstm_mbuf_1, open for the other cells
+   * - DR-20
+     - The kit's OpenROAD platform puts vertical Metal2 tracks at an x pitch of 0.42 um, so a pin on the 0.48 um grid lies on a track in only one placement phase out of seven, and the router must jog off-track elsewhere.
+     - medium
+     - The project's block flow makes its own Metal2 tracks at the tech LEF's 0.48 um x pitch and 0.42 um y pitch.
+     - routed block with the row cells (signoff's routed check)
+     - open until the routed block lands
+   * - DR-21
+     - A pin landing centred on the cell's edge (k = 0 or k = N) would stick 0.1 um out of the cell and could short to an abutting cell's pin.
+     - low
+     - None needed. The template check already requires the landing square inside the cell.
+     - template check case pin-landing-outside-cell
+     - covered
+
+The reviewer also checked, and found to hold, that the AOI22 computes A xor D with no glitch outside the pulse, that one nor3_1 input is within the rated load of two or2_1 inputs, that the rhigh value does not depend on its body and Magic takes the body from the well (so the schematic ties it to VDD), and that mbuf_1 steers 86% of its tail at tt and 94% at ss from a 300 mV input.
 
 Second reading
 --------------

@@ -25,6 +25,7 @@ namespace eval egstm {
         cd $mag
 
         variable top $cell
+        variable width
         uplevel #0 [list source [file join $root cells $cell $cell.tcl]]
         load $cell -silent
         box values 0 0 0 0
@@ -34,6 +35,9 @@ namespace eval egstm {
         writeall force
         gds write [file join $build gds $cell.gds]
         rhigh_layers [file join $build gds $cell.gds]
+        if {[property LEFclass] eq "CORE"} {
+            pmos_band [file join $build gds $cell.gds] $cell $width
+        }
         lef write [file join $build lef $cell.lef]
     }
 }

@@ -100,3 +100,79 @@ namespace eval egstm {
         return $copy
     }
 }
+
+# The kit's row cells draw pSD as one band over the PMOS half, past both
+# side edges, while Magic draws it only around each device. A kit cell next
+# to ours would leave pSD notches under 0.31 um (pSD.b), so each row cell
+# gets the band in its top structure.
+namespace eval egstm {
+
+    # GDS eight-byte real: sign, base-16 exponent in excess 64, 56-bit mantissa
+    proc gds_real {bytes} {
+        binary scan $bytes Wu word
+        set top [expr {$word >> 56}]
+        set sign [expr {$top & 0x80 ? -1 : 1}]
+        set exponent [expr {($top & 0x7f) - 64}]
+        set mantissa [expr {$word & 0x00ffffffffffffff}]
+        return [expr {$sign * $mantissa / 2.0**56 * 16.0**$exponent}]
+    }
+
+    # Database units in one um, from the UNITS record
+    proc gds_per_um {records} {
+        foreach record $records {
+            if {[gds_type $record] == 3} {
+                set metres [gds_real [string range $record 12 19]]
+                return [expr {round(1e-6 / $metres)}]
+            }
+        }
+        error "GDS has no UNITS record"
+    }
+
+    proc gds_boundary {scale layer datatype x0 y0 x1 y1} {
+        set points {}
+        foreach {x y} [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0] {
+            lappend points [expr {round($x * $scale)}] [expr {round($y * $scale)}]
+        }
+        return [join [list \
+            [binary format Scc 4 8 0] \
+            [binary format SccS 6 13 2 $layer] \
+            [binary format SccS 6 14 2 $datatype] \
+            [binary format SccI* 44 16 3 $points] \
+            [binary format Scc 4 17 0]] ""]
+    }
+
+    proc pmos_band {path cell width} {
+        set channel [open $path rb]
+        set data [read $channel]
+        close $channel
+        set records [gds_records $data]
+
+        set band [spec pmos_implant]
+        set over [dict get $band overhang]
+        set element [gds_boundary [gds_per_um $records] 14 0 [expr {-$over}] [dict get $band y0] \
+            [expr {$width + $over}] [dict get $band y1]]
+
+        set output {}
+        set structure ""
+        set added 0
+        foreach record $records {
+            switch -- [gds_type $record] {
+                6 { set structure [string trimright [string range $record 4 end] "\0"] }
+                7 {
+                    if {$structure eq $cell} {
+                        append output $element
+                        incr added
+                    }
+                }
+            }
+            append output $record
+        }
+        if {$added != 1} {
+            error "$path has $added top structures named $cell"
+        }
+
+        set channel [open $path wb]
+        puts -nonewline $channel $output
+        close $channel
+    }
+}

@@ -52,7 +52,7 @@ namespace eval egstm {
 
     # Frame of a cell of the given number of sites
     proc frame {sites} {
-        set width [expr {$sites * [spec site]}]
+        variable width [expr {$sites * [spec site]}]
         boundary $width
         nwell $width
         taps $width
