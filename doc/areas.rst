@@ -1,36 +1,43 @@
 Cell areas
 ==========
 
-Every egstm cell is placed in the kit's 3.78 um row on the 0.48 um CoreSite, so one site is 1.8144 um2 and a cell's area follows from its width in sites. Area is the users' first goal, so each cell is compared with the kit's cells that would do the same job in static CMOS. An MCML cell carries both rails of every signal and its own loads, which is why egstm_mbuf_1 is planned at twice the width of sg13g2_buf_1. egstm_pgen_1 replaces an xor2_1 and a delay gate in about 60% of their area.
+Every egstm cell is drawn in the kit's 3.78 um row on the 0.48 um CoreSite, so one site is 1.8144 um2 and a cell's outline follows from its width in sites. Area is the users' first goal, so each cell is compared with the kit cells that would do the same job in static CMOS. An MCML cell carries both rails of every signal and its own loads, which is why egstm_mbuf_1 is twice the width of sg13g2_buf_1.
 
-The targets are those of the architecture's Budgets section. The measured figure is signoff's lvs figure CELL.area_um2 (egstm_mbuf_1.area_um2, for example), and the sites are that area over 1.8144 um2.
+The outline is the LEF SIZE. The sign-off figure is signoff's lvs figure CELL.area_um2. For a row cell it equals the outline. For an MCML block it is the drawn extent, which also counts the N-well's 0.24 um overhang on each side and the rails' half-width above and below the outline, so it reads larger than the space the cell takes in a row.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Target sites
-     - Target area (um2)
-     - Measured
+     - Sites
+     - Outline (um2)
+     - area_um2
      - Nearest kit cells
-     - Kit area (um2)
+     - Kit outline (um2)
    * - egstm_mbuf_1
      - 8
-     - 14.5
-     - measured: see below
+     - 8
+     - 14.52
+     - 18.96
      - sg13g2_buf_1
      - 7.26
    * - egstm_pgen_1
      - 10
-     - 18.1
-     - measured: see below
+     - 16
+     - 29.03
+     - 29.03
      - sg13g2_xor2_1 and sg13g2_dlygate4sd3_1
      - 30.84
+
+The measured columns come from the sign-off run of this commit (``make check``, ``signoff run signoff/egstm.toml``, figures egstm_mbuf_1.area_um2 and egstm_pgen_1.area_um2 of its report.json).
+
+egstm_pgen_1 misses its 10-site target. Its 16 devices fit only one tier of NMOS between the tap and the well, and the w 0.6 um PMOS of the output stage can share no contact with its narrower neighbours, so the NMOS row alone needs 14 sites and the PMOS row 15. It is still a little smaller than the kit's xor2_1 and dlygate4sd3_1, the pair it replaces.
 
 Kit cells
 ---------
 
-The kit's areas are computed from the SIZE statement of each macro in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, as width times height. sg13g2_and2_1, sg13g2_a21o_1 and sg13g2_dfrbpq_1 are listed already because they are the partners of egstm_mmaj3_1 and egstm_sa_1, which join the table above when they are built.
+The kit's outlines are computed from the SIZE statement of each macro in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, as width times height. sg13g2_and2_1, sg13g2_a21o_1 and sg13g2_dfrbpq_1 are listed because they are the partners of egstm_mmaj3_1 and egstm_sa_1, which join the table above when they are built.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +45,7 @@ The kit's areas are computed from the SIZE statement of each macro in $PDK_ROOT/
    * - Kit cell
      - SIZE (um)
      - Sites
-     - Area (um2)
+     - Outline (um2)
    * - sg13g2_buf_1
      - 1.92 x 3.78
      - 4
@@ -63,24 +70,3 @@ The kit's areas are computed from the SIZE statement of each macro in $PDK_ROOT/
      - 12.96 x 3.78
      - 27
      - 48.99
-
-Measured
---------
-
-Placeholder. The measured sites and area of each cell are entered here from a signoff run, together with the name of that run, and replace "measured: see below" in the first table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Sites
-     - Area (um2)
-     - Run
-   * - egstm_mbuf_1
-     - placeholder
-     - placeholder
-     - placeholder
-   * - egstm_pgen_1
-     - placeholder
-     - placeholder
-     - placeholder

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 namespace eval mbuf_1_hand {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable pdk $::env(PDK_ROOT)
 
     # figures printed by signoff sim as "name=number"
     proc figure {text name} {

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 namespace eval mbuf_1_timing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable pdk $::env(PDK_ROOT)
     variable vdd 1.2
     variable threshold 0.24
 

@@ -24,18 +24,26 @@ generators), wires and pins, and cells/CELL/CELL.tcl each cell. The
 schematics in cells/CELL/CELL.spice are written from the circuits and never
 read back from the layouts.
 
+The row cells are also placed and routed by OpenROAD in a small block,
+egstm_pulse_blk (block/): four pulse generators, a kit or4 and a kit buffer,
+the start of the adder's pulse path. Magic merges the routed DEF with the
+cells' GDS, and sign-off checks that block with the kit's DRC and LVS.
+
 ## Use
 
-    make          # build every cell into build/ (mag, gds, lef)
+    make          # build every cell (mag, gds, lef) and the routed block into build/
     make check    # project tests, template check, then signoff run
 
-`make views` copies the built LEF over the committed lef/ after a layout
-change.
+`make check` runs `tclsh tests/all.tcl` first, which ends with a line
+"N passed, N failed", then checks/template.tcl on each cell, which holds
+its layout and LEF to spec/template.tcl. `make views` copies the built LEF
+over the committed lef/ after a layout change.
 
 ## Tools
 
-The build needs Tcl 8.6 with tcltest, GNU make, Magic 8.3, netgen, ngspice 45
-and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The kit's
+The build needs Tcl 8.6 with tcltest, GNU make, Magic 8.3, netgen, ngspice 45,
+KLayout and OpenROAD, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+No package is substituted. The kit's
 run_drc.py runs inside sign-off.
 
 Sign-off is the installed command `signoff`, configured by
