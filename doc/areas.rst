@@ -24,15 +24,15 @@ The outline is the LEF SIZE. The sign-off figure is signoff's lvs figure CELL.ar
      - 7.26
    * - egstm_pgen_1
      - 10
-     - 16
-     - 29.03
-     - 29.03
+     - 15
+     - 27.22
+     - 27.22
      - sg13g2_xor2_1 and sg13g2_dlygate4sd3_1
      - 30.84
 
 The measured columns come from the sign-off run of this commit (``make check``, ``signoff run signoff/egstm.toml``, figures egstm_mbuf_1.area_um2 and egstm_pgen_1.area_um2 of its report.json).
 
-egstm_pgen_1 misses its 10-site target. Its 16 devices fit only one tier of NMOS between the tap and the well, and the w 0.6 um PMOS of the output stage can share no contact with its narrower neighbours, so the NMOS row alone needs 14 sites and the PMOS row 15. It is still a little smaller than the kit's xor2_1 and dlygate4sd3_1, the pair it replaces.
+egstm_pgen_1 misses its 10-site target. Its 16 devices fit only one tier of NMOS between the tap and the well, the w 0.6 um PMOS of the output stage can share no contact with its narrower neighbours, and the kit generator's gate landing spans the whole channel length, so each chain drain must run outside its contact. It is still smaller than the kit's xor2_1 and dlygate4sd3_1, the pair it replaces.
 
 Kit cells
 ---------

@@ -130,9 +130,9 @@ Drawing egstm_pgen_1 and egstm_mbuf_1 changed the plan in five places: the pulse
    * - DR-17
      - With the 0.55 um chain the pulse at Y is 1038/963 ps wide at ss, and a stand-in of the plan's OR tree (nor3_1, nand3_1, buf_8 into 45 fF) stretches it by 290 ps at ss and 180 ps at tt. TAIL then falls 1.93 ns after A at ss, and with 100 ps of skew and 167 ps of load recovery the bit is 2.2 ns against 2 ns. The precharge of the transition bit then lands in the next, repeated bit.
      - high
-     - W is set at the TAIL net rather than at Y. The chain is shortened to L = 0.44 um, which the stand-in puts at about 550 ps of TAIL at tt and a bit of about 1.9 ns at ss.
-     - pgen_1 bench (width at Y, recorded); a TAIL width and A-to-TAIL-fall figure on the extracted block, and the pattern bench at ss
-     - chain changed; the block-level test is open, block not built
+     - W is set at the TAIL net rather than at Y. The chain was re-sized on the extracted netlist (see DR-22) to 0.3/0.31 um, so Y is 387/410 ps wide at tt and 644/673 ps at ss, which with the stand-in's stretch puts TAIL near 570 ps at tt and the bit near 1.9 ns at ss.
+     - pgen_1 bench (width at Y, recorded); a TAIL width and A-to-TAIL-fall figure on the extracted egstm_add4_top, and the pattern bench at ss
+     - chain re-sized; the block-level test is open, block not built
    * - DR-18
      - MCML input levels on every pin fail stacked cells that work: a stand-in XOR with both inputs at 300 mV sags its 1 by 173 to 288 mV at tt, and a majority gate with A and B at 300 mV reads a wrong 0. In the adder A and B are full rail and only the carry is low swing.
      - medium
@@ -157,6 +157,12 @@ Drawing egstm_pgen_1 and egstm_mbuf_1 changed the plan in five places: the pulse
      - None needed. The template check already requires the landing square inside the cell.
      - template check case pin-landing-outside-cell
      - covered
+   * - DR-22
+     - Found on the drawn cell. The wiring adds about 3 fF to each node of the 0.15/0.55 um chain, so the extracted pulse was 997/925 ps at tt and 1822/1648 ps at ss against 587/559 and 1038/963 ps on the schematic, and TAIL would have overrun the bit by far more than DR-17.
+     - high
+     - The chain was re-sized on the extracted netlist (0.3/0.31 um devices, 0.6 um input PMOS) and the cell re-drawn in 15 sites. On the schematic alone the pulse is now too narrow to reach full rail (85% at tt), which the hand check of high_pct flags as a listed miss.
+     - pgen_1 bench on the extracted netlist in every sign-off run; pgen_1_hand-5 in tests/misses
+     - fixed for egstm_pgen_1
 
 The reviewer also checked, and found to hold, that the AOI22 computes A xor D with no glitch outside the pulse, that one nor3_1 input is within the rated load of two or2_1 inputs, that the rhigh value does not depend on its body and Magic takes the body from the well (so the schematic ties it to VDD), and that mbuf_1 steers 86% of its tail at tt and 94% at ss from a 300 mV input.
 

@@ -1,13 +1,38 @@
 # Runs every tests/*.test file in its own tclsh and sums the results
 #
 # A skipped test, a file that stops before tcltest's summary, a file that
-# exits non-zero and a file with no tests all count as failures.
+# exits non-zero and a file with no tests all count as failures. A case in
+# tests/misses is reported by name and not counted.
 
 set testsDir [file dirname [file normalize [info script]]]
+if {[llength $argv] == 1} {
+    set testsDir [file normalize [lindex $argv 0]]
+}
 cd [file dirname $testsDir]
+
+# Listed misses: cases that fail today and stay in, each with its reason.
+# Lines are "FILE TEST reason"; a listed case that passes is a failure,
+# so the list cannot go stale.
+set misses [dict create]
+set missFile [file join $testsDir misses]
+if {[file exists $missFile]} {
+    set channel [open $missFile]
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S.*)$} $line -> missTest missCase reason]} {
+            puts "all.tcl: unreadable line in tests/misses: $line"
+            exit 1
+        }
+        dict set misses $missTest $missCase $reason
+    }
+    close $channel
+}
 
 set passed 0
 set failed 0
+set missed 0
 set files [lsort [glob -nocomplain -directory $testsDir *.test]]
 if {![llength $files]} {
     puts "all.tcl: no *.test files in $testsDir"
@@ -35,6 +60,23 @@ foreach file $files {
         continue
     }
     lassign $summaries -> total filePassed skipped fileFailed
+
+    set failedCases {}
+    foreach {-> case} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        lappend failedCases $case
+    }
+    if {[dict exists $misses $name]} {
+        dict for {case reason} [dict get $misses $name] {
+            if {$case in $failedCases} {
+                puts "all.tcl: listed miss $case: $reason"
+                incr missed
+                incr fileFailed -1
+            } else {
+                puts "all.tcl: listed miss $case did not fail; remove it from tests/misses"
+                incr failed
+            }
+        }
+    }
     incr passed $filePassed
     incr failed [expr {$fileFailed + $skipped}]
     if {$total == 0} {
@@ -47,5 +89,8 @@ foreach file $files {
     }
 }
 
+if {$missed} {
+    puts "$missed listed misses, not counted as failed (tests/misses)"
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -2,16 +2,16 @@
 
 .subckt egstm_pgen_1 Y A VDD VSS
 * input inverter
-XP0 AN A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP0 AN A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XN0 AN A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * delay chain, three long-channel inverters
-XP1 D1 AN VDD VDD sg13_lv_pmos w=0.15u l=0.55u ng=1
-XN1 D1 AN VSS VSS sg13_lv_nmos w=0.15u l=0.55u ng=1
-XP2 DN D1 VDD VDD sg13_lv_pmos w=0.15u l=0.55u ng=1
-XN2 DN D1 VSS VSS sg13_lv_nmos w=0.15u l=0.55u ng=1
-XP3 D DN VDD VDD sg13_lv_pmos w=0.15u l=0.55u ng=1
-XN3 D DN VSS VSS sg13_lv_nmos w=0.15u l=0.55u ng=1
+XP1 D1 AN VDD VDD sg13_lv_pmos w=0.3u l=0.31u ng=1
+XN1 D1 AN VSS VSS sg13_lv_nmos w=0.3u l=0.31u ng=1
+XP2 DN D1 VDD VDD sg13_lv_pmos w=0.3u l=0.31u ng=1
+XN2 DN D1 VSS VSS sg13_lv_nmos w=0.3u l=0.31u ng=1
+XP3 D DN VDD VDD sg13_lv_pmos w=0.3u l=0.31u ng=1
+XN3 D DN VSS VSS sg13_lv_nmos w=0.3u l=0.31u ng=1
 
 * Y = !(A & D | AN & DN), high while A and D differ
 XN4 Y A S1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

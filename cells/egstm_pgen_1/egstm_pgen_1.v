@@ -10,7 +10,7 @@ module egstm_pgen_1 (Y, A);
 	input A;
 
 	// pulse width at vdd/2, in ps
-	parameter W = 550;
+	parameter W = 400;
 
 	// transport delay, as the inverter chain passes every edge
 	reg delayed;

@@ -17,6 +17,8 @@ for the 1.2 V sg13_lv devices.
 | egstm_mbuf_1 | MCML block, row height | differential buffer with a pulsed tail |
 
 The other cells of the plan are listed in signoff/pending until they are built.
+doc/cells.rst gives the two cells' measured figures, doc/areas.rst their areas
+beside the kit's cells, and doc/design_review.rst the design review.
 
 Every layout is generated from Tcl: spec/template.tcl holds the row
 template, magic/ the procs that draw frames, devices (through the kit's
