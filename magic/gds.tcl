@@ -39,11 +39,18 @@ namespace eval egstm {
         set structure ""
         set element {}
         set added 0
+        set before 0
         foreach record [gds_records $data] {
             set type [gds_type $record]
             switch -- $type {
                 6 {
                     set structure [string trimright [string range $record 4 end] "\0"]
+                    set before $added
+                }
+                7 {
+                    if {[string match $cell_pattern $structure] && $added == $before} {
+                        error "$path: resistor cell $structure has no pSD to copy"
+                    }
                 }
                 8 {
                     set element [list $record]
