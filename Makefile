@@ -29,7 +29,7 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(PROCS)
 # Row-cell block, placed and routed, then merged with the cells' GDS
 block: $(BLOCK).gds
 
-$(BLOCK).odb $(BLOCK).def &: block/flow.tcl block/pulse_or.v $(BLOCK_CELLS:%=build/lef/%.lef)
+$(BLOCK).odb $(BLOCK).def &: block/flow.tcl block/pulse_or.v spec/template.tcl $(BLOCK_CELLS:%=build/lef/%.lef)
 	@mkdir -p build/log
 	openroad -exit -no_init block/flow.tcl </dev/null >build/log/egstm_pulse_blk.openroad.log 2>&1 \
 	    || { tail -20 build/log/egstm_pulse_blk.openroad.log; exit 1; }

@@ -1,6 +1,8 @@
 # Place and route egstm_pulse_blk, from the repository root:
 #   openroad -exit -no_init block/flow.tcl
 
+source spec/template.tcl
+
 set design egstm_pulse_blk
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set out build/block
@@ -35,8 +37,8 @@ foreach inst [[ord::get_db_block] getInsts] {
   set cell_area [expr {$cell_area + [ord::dbu_to_microns [$master getWidth]] \
     * [ord::dbu_to_microns [$master getHeight]]}]
 }
-set row_height 3.78
-set site_width 0.48
+set row_height [dict get $egstm::template height]
+set site_width [dict get $egstm::template site]
 set core_area [expr {$cell_area / 0.35}]
 set rows [expr {max(2, round(sqrt($core_area) / $row_height))}]
 set sites [expr {int(ceil($core_area / ($rows * $row_height) / $site_width))}]
@@ -44,14 +46,15 @@ set core_width [expr {$sites * $site_width}]
 set core_height [expr {$rows * $row_height}]
 set margin_x [expr {8 * $site_width}]
 set margin_y $row_height
-initialize_floorplan -site CoreSite \
+initialize_floorplan -site [dict get $egstm::template site_name] \
   -die_area [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]] \
   -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
 
 # Tracks as the platform makes them, except that vertical Metal2 keeps the
 # tech LEF's 0.48 um pitch, on which the row cells' pins are centred.
 make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
-make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal2 -x_offset 0.0 -x_pitch [dict get $egstm::template pin_pitch] \
+  -y_offset 0.0 -y_pitch [dict get $egstm::template track_grid]
 make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
 make_tracks Metal4 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal5 -x_offset 0.0 -x_pitch 3.48 -y_offset 0.0 -y_pitch 0.48

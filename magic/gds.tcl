@@ -1,9 +1,4 @@
-# GDS patch for the kit's rhigh resistor
-#
-# Magic's cifout leaves nSD (7/0) and EXTBlock (111/0) out of an rhigh, and
-# without them the resistor is no device to the kit's decks. The kit's own
-# rhigh draws both over the same area as its pSD, so we copy each pSD
-# boundary of a resistor cell to those two layers after `gds write`.
+# GDS patches after Magic's `gds write`
 
 namespace eval egstm {
 
@@ -25,22 +20,35 @@ namespace eval egstm {
         return $records
     }
 
+    proc gds_load {path} {
+        set channel [open $path rb]
+        set data [read $channel]
+        close $channel
+        return [gds_records $data]
+    }
+
+    proc gds_save {path data} {
+        set channel [open $path wb]
+        puts -nonewline $channel $data
+        close $channel
+    }
+
     proc gds_type {record} {
         binary scan $record @2cu type
         return $type
     }
 
+    # Magic's cifout leaves nSD (7/0) and EXTBlock (111/0) out of an rhigh,
+    # and without them the resistor is no device to the kit's decks. The
+    # kit's own rhigh draws both over the same area as its pSD, so we copy
+    # each pSD boundary of a resistor cell to those two layers.
     proc rhigh_layers {path {cell_pattern egstm_rhigh_*}} {
-        set channel [open $path rb]
-        set data [read $channel]
-        close $channel
-
         set output {}
         set structure ""
         set element {}
         set added 0
         set before 0
-        foreach record [gds_records $data] {
+        foreach record [gds_load $path] {
             set type [gds_type $record]
             switch -- $type {
                 6 {
@@ -78,9 +86,7 @@ namespace eval egstm {
             }
         }
 
-        set channel [open $path wb]
-        puts -nonewline $channel $output
-        close $channel
+        gds_save $path $output
         return $added
     }
 
@@ -106,13 +112,6 @@ namespace eval egstm {
         }
         return $copy
     }
-}
-
-# The kit's row cells draw pSD as one band over the PMOS half, past both
-# side edges, while Magic draws it only around each device. A kit cell next
-# to ours would leave pSD notches under 0.31 um (pSD.b), so each row cell
-# gets the band in its top structure.
-namespace eval egstm {
 
     # GDS eight-byte real: sign, base-16 exponent in excess 64, 56-bit mantissa
     proc gds_real {bytes} {
@@ -148,11 +147,12 @@ namespace eval egstm {
             [binary format Scc 4 17 0]] ""]
     }
 
+    # The kit's row cells draw pSD as one band over the PMOS half, past both
+    # side edges, while Magic draws it only around each device. A kit cell
+    # next to ours would leave pSD notches under 0.31 um (pSD.b), so each row
+    # cell gets the band in its top structure.
     proc pmos_band {path cell width} {
-        set channel [open $path rb]
-        set data [read $channel]
-        close $channel
-        set records [gds_records $data]
+        set records [gds_load $path]
 
         set band [spec pmos_implant]
         set over [dict get $band overhang]
@@ -177,9 +177,6 @@ namespace eval egstm {
         if {$added != 1} {
             error "$path has $added top structures named $cell"
         }
-
-        set channel [open $path wb]
-        puts -nonewline $channel $output
-        close $channel
+        gds_save $path $output
     }
 }

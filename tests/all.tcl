@@ -89,6 +89,13 @@ foreach file $files {
     }
 }
 
+foreach missTest [dict keys $misses] {
+    if {[file join $testsDir $missTest] ni $files} {
+        puts "all.tcl: tests/misses names $missTest, which is not a test file here"
+        incr failed
+    }
+}
+
 if {$missed} {
     puts "$missed listed misses, not counted as failed (tests/misses)"
 }

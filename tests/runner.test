@@ -65,4 +65,8 @@ test runner-8 {an empty folder fails} -body {
     lrange [runner::run {}] 0 1
 } -result {1 {0 passed, 1 failed}}
 
+test runner-9 {a miss listed for a file that is not there fails} -body {
+    lrange [runner::run [list a.test $runner::pass misses "gone.test g-1 the reason\n"]] 0 1
+} -result {1 {1 passed, 1 failed}}
+
 cleanupTests
