@@ -1,6 +1,6 @@
 # egstm: build the cells and their views, then check them
 
-CELLS      := egstm_pgen_1 egstm_mbuf_1
+CELLS      := egstm_pgen_1 egstm_sa_1 egstm_mbuf_1
 MCML_CELLS := egstm_mbuf_1
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -6,16 +6,22 @@ namespace eval egstm {
 
     # Draw a device once per parameter set into a cell of its own and note
     # where the generator put its terminals. Gates get one contact on top
-    # and no vias, because the cells route their own Metal1 and Metal2.
+    # unless the caller asks for none (topc 0), and no vias, because the
+    # cells route their own Metal1 and Metal2.
     proc device {kind params} {
         variable devices
-        set fixed {viasrc 0 viadrn 0 viagate 0 topc 1 botc 0 guard 0 doports 1}
+        set fixed {viasrc 0 viadrn 0 viagate 0 guard 0 doports 1}
+        set contacts [dict merge {topc 1 botc 0} [dict filter $params key topc botc]]
         if {$kind eq "rhigh"} {
             set fixed {bar 0 guard 0 vias 0 doports 1}
+            set contacts {}
         }
-        set params [dict merge [sg13g2::${kind}_defaults] $params $fixed]
+        set params [dict merge [sg13g2::${kind}_defaults] $params $fixed $contacts]
         set name "egstm_${kind}_[string map {. p} [join [list \
             [dict get $params w] [dict get $params l] [dict_or $params nf 1]] _]]"
+        if {$contacts ne "" && ![dict get $contacts topc] && ![dict get $contacts botc]} {
+            append name _nc
+        }
         if {[dict exists $devices $name]} {
             return $name
         }
@@ -28,6 +34,8 @@ namespace eval egstm {
         set names {D S G}
         if {$kind eq "rhigh"} {
             set names {R1 R2}
+        } elseif {[string match *_nc $name]} {
+            set names {D S}
         }
         foreach terminal $names {
             box values -100 -100 -100 -100
