@@ -142,6 +142,11 @@ proc egstm::draw_egstm_sa_1 {} {
     egstm::path metal2 0.2 $left_contact $y_sn $c1 $y_sn $c1 1.75
     egstm::via1 $c1 1.75
 
+    # SN runs on past its column to match the capacitance of the longer S
+    # route, which the mirror check holds to 2%
+    set sn_stub 1.8
+    egstm::wire metal2 0.2 $c1 $y_sn [expr {$c1 + $sn_stub}] $y_sn
+
     # Rails: VSS from the N sources, VDD from the P sources
     foreach x [list [expr {$c1 + 0.255}] [expr {$c3 + 0.255}] [expr {$c4 - 0.255}] [expr {$c5 + 0.255}]] {
         egstm::rect metal1 [expr {$x - 0.13}] 0.0 [expr {$x + 0.13}] [expr {$nrow + 0.3}]
