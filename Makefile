@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
 BLOCK       := build/block/egstm_pulse_blk
-BLOCK_CELLS := egstm_pgen_1
+BLOCK_CELLS := egstm_pgen_1 egstm_sa_1
 
 .PHONY: all block views template-check test check clean
 

@@ -18,6 +18,7 @@ set_thread_count $threads
 read_lef $kit/lef/sg13g2_tech.lef
 read_lef $kit/lef/sg13g2_stdcell.lef
 read_lef build/lef/egstm_pgen_1.lef
+read_lef build/lef/egstm_sa_1.lef
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 ####################################

@@ -11,6 +11,7 @@ set out build/block
 gds readonly true
 gds read $kit/gds/sg13g2_stdcell.gds
 gds read build/gds/egstm_pgen_1.gds
+gds read build/gds/egstm_sa_1.gds
 
 # routed block
 lef read $kit/lef/sg13g2_tech.lef

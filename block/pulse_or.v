@@ -1,9 +1,11 @@
-// Pulse path: one pulse generator per input, ORed onto the tail
+// Pulse path: one pulse generator per input, ORed onto the tail, and a
+// sense amplifier clocked by it
 
-module egstm_pulse_blk (A, TAIL);
+module egstm_pulse_blk (A, D, DN, TAIL, Q, QN);
 
 	input [3:0] A;
-	output TAIL;
+	input D, DN;
+	output TAIL, Q, QN;
 
 	wire [3:0] pulse;
 	wire pulsed;
@@ -17,5 +19,8 @@ module egstm_pulse_blk (A, TAIL);
 	// OR and tail driver
 	sg13g2_or4_1 combine (.X(pulsed), .A(pulse[0]), .B(pulse[1]), .C(pulse[2]), .D(pulse[3]));
 	sg13g2_buf_4 driver (.X(TAIL), .A(pulsed));
+
+	// sense amplifier on the pulse
+	egstm_sa_1 sense (.Q(Q), .QN(QN), .CLK(TAIL), .D(D), .DN(DN));
 
 endmodule
