@@ -44,19 +44,19 @@ DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice 
      - high
      - The block's port table states that the inputs of one operation change within S = 100 ps and that operations are at least one bit apart. Td includes S.
      - skew bench on the extracted egstm_add4_top at tt and ss, edges spread over 100 ps in both orders (locked row skew_errors)
-     - open, block not built
+     - open, block not built. signoff/pending holds plan:bench:skew and egstm:spec:skew_errors.
    * - DR-6
      - After power-up with A=0000, B=1111, CI=0 and the carry-in pattern 0000111000, no pulse fires for four bits, so the latches show whatever state they powered up in. A bench that presets them to the right values hides this. Raised again in the second reading.
      - high
      - A START port with its own egstm_pgen_1 feeds the OR tree. The pattern bench starts every latch wrong and toggles START once before the first bit.
      - pattern bench (locked row pattern_errors)
-     - open, block not built
+     - open, block not built. signoff/pending holds plan:port:START and egstm:spec:pattern_errors.
    * - DR-7
      - In a carry-lookahead adder P comes from an mxor2_1 and reaches egstm_mgen_1's lower pair at about 300 mV. With P=1 and C=1 a 10% leak to the G side drops a 300 mV swing to 240 mV. A bench with full-rail P shows none of this. Raised again in the second reading.
      - medium
      - The lower pair is sized for small overdrive. The mgen_1 bench and the logic check drive P from an egstm_mxor2_1.
      - mgen_1 bench (locked row mgen_1_swing)
-     - open, cell not built
+     - open, cell not built. signoff/pending holds plan:bench:mgen_1_p and egstm:spec:mgen_1_swing.
    * - DR-8
      - A tail sized for 15 uA at ss gives 15 uA x 19.6 kohm = 294 mV, under the 300 mV rows before any steering loss. A DC bias below VDD in a later conventional mode would leave 200 to 230 mV.
      - high
@@ -91,14 +91,14 @@ DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice 
      - An exact mirror of a cross-coupled pair shorts its sense nodes where the cross-over meets the axis. A working latch therefore always leaves unmatched area (one Via1 cut is 0.036 um2), and a 0 um2 row could never pass.
      - medium
      - The cross-over runs in a strip outside the legs' stated window. The window is held to zero unmatched area and the two sense nodes' extracted capacitance to 2%.
-     - mirror check tests and the sa_mirror bench (locked rows sa_1_mirror and sa_1_node_match)
-     - open, cell not built
+     - the mirror check's cases in tests/mirror.test (a symmetric window, one shape moved by one grid step, a planted rectangle on either leg against its width times height, a node mismatch just past 2% in both orders, missing and garbled inputs), and the sa_mirror bench on egstm_sa_1 (locked rows sa_1_mirror and sa_1_node_match) in every sign-off run
+     - covered for egstm_sa_1, whose source states the window and routes the cross-over above it. egstm_sa_2 is not built.
    * - DR-14
      - signoff plants a patch in a copy but builds nothing. A patch to cells/egstm_sa_1/egstm_sa_1.tcl is then judged on the clean GDS, LVS passes and the fault is not caught.
      - medium
      - Every layout-source fault entry has a build that remakes the touched cell, and the macro that contains it.
      - signoff's faults check on each entry as it is added
-     - applied to both track faults, whose builds remake egstm_mbuf_1 only. Each later layout fault follows it.
+     - applied to both track faults, whose builds remake egstm_mbuf_1 only, and to the four faults of egstm_sa_1 (sa_cross_cut and sa_precharge_gone in the layout source, caught by lvs, and sa_cross_cut_both and sa_precharge_gone_both in the layout source and schematic, caught by logic), whose builds remake egstm_sa_1 only
    * - DR-15
      - The plan took the static reference adder as about 250 ps at tt. OpenSTA gives 609 ps (Yosys and ABC mapping, 207 um2) and 652 ps (xor2, and2 and a21o per bit, 203 um2) at tt, 946 and 1015 ps at ss, and about 170 to 200 fJ per 2 ns cycle at 50% input activity. In ngspice the worst-case vector takes 467 to 514 ps at tt and 747 to 807 ps at ss, at 68 to 104 fJ per CI edge. The self-timed adder is then 1.5 to 2 times slower on that vector, not 2.6 times faster, and draws about nine times the energy per transition.
      - medium
@@ -109,8 +109,8 @@ DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice 
      - With the sense clock ending at TAIL's fall, CLK is high only for W minus Td (100 ps at tt and 140 ps at ss in the budget). Deciding, switching the output inverter and closing the NOR latch take about 190 ps at tt and 270 ps at ss, so the latches keep their old state. The sense and pattern rows fail while the sa_1 bench, whose CLK stays high, passes.
      - high
      - W is Td plus the sense amplifier's least CLK-high time, measured at ss with a 240 mV input and five clock loads. It is carried as CLK's min_pulse_width in Liberty, where signoff's arcs check proves it and fails it 30% short. egstm_dly_1 drives its load with a sharp edge, and the bit rule counts S.
-     - sa_1 Liberty min_pulse_width and its arcs items, sense and pattern benches at ss
-     - open, cell not built
+     - the sa_1_clk bench (least CLK-high time with a 240 mV input and four more sense amplifiers on the clock, at tt and ss), then the sa_1 Liberty min_pulse_width and its arcs items, sense and pattern benches at ss
+     - the sa_1_clk bench runs in every sign-off run. The Liberty, block and benches are open, not built.
 
 Review of the first cells
 -------------------------
