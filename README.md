@@ -14,10 +14,11 @@ for the 1.2 V sg13_lv devices.
 | Cell | Kind | What it is |
 |---|---|---|
 | egstm_pgen_1 | row cell (CoreSite) | pulse on either edge of A, the input-transition pulse generator |
+| egstm_sa_1 | row cell (CoreSite) | sense-amplifier flip-flop, Q takes the differential D on CLK rising and holds it |
 | egstm_mbuf_1 | MCML block, row height | differential buffer with a pulsed tail |
 
 The other cells of the plan are listed in signoff/pending until they are built.
-doc/cells.rst gives the two cells' measured figures, doc/areas.rst their areas
+doc/cells.rst gives the cells' measured figures, doc/areas.rst their areas
 beside the kit's cells, and doc/design_review.rst the design review.
 
 Every layout is generated from Tcl: spec/template.tcl holds the row
@@ -27,9 +28,10 @@ schematics in cells/CELL/CELL.spice are written from the circuits and never
 read back from the layouts.
 
 The row cells are also placed and routed by OpenROAD in a small block,
-egstm_pulse_blk (block/): four pulse generators, a kit or4 and a kit buffer,
-the start of the adder's pulse path. Magic merges the routed DEF with the
-cells' GDS, and sign-off checks that block with the kit's DRC and LVS.
+egstm_pulse_blk (block/): four pulse generators, a kit or4 and a kit
+buffer, the start of the adder's pulse path, and a sense amplifier clocked
+by the pulse. Magic merges the routed DEF with the cells' GDS, and sign-off
+checks that block with the kit's DRC and LVS.
 
 ## Use
 
@@ -38,8 +40,11 @@ cells' GDS, and sign-off checks that block with the kit's DRC and LVS.
 
 `make check` runs `tclsh tests/all.tcl` first, which ends with a line
 "N passed, N failed", then checks/template.tcl on each cell, which holds
-its layout and LEF to spec/template.tcl. `make views` copies the built LEF
-over the committed lef/ after a layout change.
+its layout and LEF to spec/template.tcl. checks/mirror.tcl holds the two
+legs of egstm_sa_1 to their mirror image and compares the extracted
+capacitance of its sense nodes. Sign-off runs it as the sa_mirror bench.
+`make views` copies the built LEF over the committed lef/ after a layout
+change.
 
 ## Tools
 
