@@ -54,6 +54,81 @@ Measured by the mbuf_1 bench on the netlist that ``signoff extract`` writes (``s
 
 The rate is the highest of the bench's fixed list of rates (0.5 to 20 GHz) at which every bit still reaches 240 mV.
 
+egstm_sa_1
+----------
+
+The sense-amplifier flip-flop, a row cell of 20 sites, after the Alpha-style sense amplifier of the paper's Section 3.2. While CLK is low the precharge pair (P3 and P4, 0.4 um) holds both sense nodes S and SN at VDD. When CLK rises the foot (N1, two 0.8 um fingers) pulls current through the input pair (N2 and N4, 0.8 um, gates D and DN), and the cross-coupled pair stacked on top (N3 with P1 and N5 with P2, 0.8 and 0.4 um) regenerates the small difference, so the sense node on the side of the higher input falls to VSS. Two inverters turn the falling node into SET or RESET, and a NOR set-reset latch holds Q and QN until the next evaluation. Q takes D on CLK rising, as in a flip-flop, and nothing changes while CLK stays low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Notes
+   * - Q, QN
+     - out
+     - full rail, held between evaluations
+   * - CLK
+     - in
+     - the delayed pulse. Low precharges, the rising edge samples.
+   * - D, DN
+     - in
+     - differential data at MCML levels (VDD to VDD minus 330 mV), legal while D differs from DN
+
+The latch has no reset, so after power-up Q holds whatever it settled to until the first evaluation. The Verilog model has no delays yet. They will come from the cell's Liberty.
+
+The two legs are drawn as mirror images about x = 2.64 um. An exact mirror of the cross-coupled pair would short S to SN where the cross-over meets the axis, so the source states a legs' window (x from 0.195 to 5.085 um, y from 0.30 to 2.60 um) and the cross-over runs in the strip above it: S on Metal2 at y = 2.77 um to the N5 and P2 gate contact, SN on Metal2 at y = 3.23 um to the N3 and P1 gate contact. S reaches its inverter on poly under SN's Metal2, and SN runs on past its own inverter in a stub of 1.8 um, which was tuned so that the two sense nodes carry the same wiring capacitance. checks/mirror.tcl holds the window to its mirror image.
+
+Measured on the netlist that ``signoff extract`` writes, with ``signoff sim signoff/egstm.toml BENCH --corner tt`` and ``--corner ss`` (with ``--samples 0`` for the nominal figures and ``--samples 30`` for the mismatch runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt
+     - ss
+     - Limit
+   * - errors on 120 mV of either sign, 30 mismatch samples
+     - sa_1
+     - 0
+     - 0
+     - at most 0 (sa_1_offset)
+   * - decision_ps, no mismatch
+     - sa_1
+     - 64.4
+     - 97.5
+     - 80 at tt (the architecture's target)
+   * - decision_ps over the 30 samples
+     - sa_1
+     - 63.7 to 80.0
+     - 96.5 to 123.4
+     -
+   * - clk_high_ps, 240 mV input, five amplifiers on one clock
+     - sa_1_clk
+     - 102.9
+     - 162.6
+     -
+   * - clk_slew_ps at the clock pin
+     - sa_1_clk
+     - 61.3
+     - 92.2
+     -
+   * - sa_1_asymmetry_um2
+     - sa_mirror
+     - 0
+     - 0
+     - at most 0 (sa_1_mirror)
+   * - sa_1_cap_mismatch_pct
+     - sa_mirror
+     - 0.19
+     - 0.19
+     - at most 2 (sa_1_node_match)
+
+The decision time runs from CLK crossing vdd/2 to the first sense node falling through vdd/2, which is where the output inverter switches. The sa_1 bench drives CLK with a 35 ps edge and loads Q and QN with 4 fF. The least CLK-high time is found by bisection on the width of the pulse into an sg13g2_buf_4 that drives the cell and four more copies, and it is the CLK-high time at the pin of the narrowest pulse after which Q still holds the new value. It is the sense amplifier's part of the pulse width W, so W must exceed Td by at least 163 ps at ss and 103 ps at tt, against the architecture's budget of 270 and 190 ps.
+
+Sign-off draws the 30 mismatch samples of sa_1_offset at tt alone. tests/sa_1_offset.test runs the same bench over 30 samples at ss through ``signoff sim`` in every test run. The mirror figures do not depend on the corner, so sign-off runs the sa_mirror bench once.
+
 egstm_pgen_1
 ------------
 
