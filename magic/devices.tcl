@@ -98,4 +98,19 @@ namespace eval egstm {
             [expr {max($ax,$bx)}] [expr {max($ay,$by)}]]
         return $placed
     }
+
+    # Place a MOS device by the bottom edge of its diffusion, so devices
+    # with and without a gate contact line up in a row. The generator
+    # centres the diffusion 0.095 um below the origin when it draws a top
+    # gate contact, and the v and 180 orientations turn that offset over.
+    proc place_on_row {kind params x bottom {orient 0}} {
+        set shift 0.0
+        if {[dict_or $params topc 1]} {
+            set shift 0.095
+        }
+        if {$orient in {v 180}} {
+            set shift [expr {-$shift}]
+        }
+        place $kind $params $x [expr {$bottom + $shift + [dict get $params w] / 2.0}] $orient
+    }
 }

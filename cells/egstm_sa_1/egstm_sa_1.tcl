@@ -9,20 +9,6 @@ namespace eval egstm {
     set legs(egstm_sa_1) {x0 0.195 y0 0.30 x1 5.085 y1 2.60 nodes {S SN}}
 }
 
-# Place a device by the bottom edge of its diffusion. The generator centres
-# the diffusion 0.095 um below the origin when it draws a gate contact.
-proc egstm::place_on_row {kind params x bottom {orient 0}} {
-    set w [dict get $params w]
-    set shift 0.0
-    if {![dict exists $params topc] || [dict get $params topc]} {
-        set shift 0.095
-    }
-    if {$orient in {v 180}} {
-        set shift [expr {-$shift}]
-    }
-    egstm::place $kind $params $x [expr {$bottom + $shift + $w / 2}] $orient
-}
-
 proc egstm::draw_egstm_sa_1 {} {
     set width [egstm::frame 20]
     egstm::cell_class egstm_sa_1 CORE
@@ -69,7 +55,7 @@ proc egstm::draw_egstm_sa_1 {} {
         egstm::via1 $s $p_mid
         egstm::wire metal2 0.2 $s $n_mid $s $p_mid
 
-        # Foot node, joined across the axis below
+        # Foot node, joined across the axis on Metal2
         egstm::via1 $f $n_mid
 
         # P sources up to VDD
