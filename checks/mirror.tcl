@@ -13,6 +13,8 @@ namespace eval mirror {
     variable scales {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
 
+source [file join $mirror::root magic gds.tcl]
+
 proc mirror::usage {} {
     return "usage: tclsh checks/mirror.tcl CELL ?--gds FILE? ?--netlist FILE? ?--source FILE?"
 }
@@ -247,38 +249,20 @@ proc mirror::checkGds {path cell} {
     if {![file isfile $path]} {
         error "layout $path not found"
     }
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-    set size [string length $data]
-    if {$size == 0} {
-        error "layout $path is empty"
+    if {[catch {egstm::gds_load $path} records]} {
+        error "layout $path: $records"
     }
-    set position 0
-    set names {}
-    set last -1
-    while {$position < $size} {
-        if {$position + 4 > $size} {
-            error "layout $path: record header cut at byte $position"
-        }
-        binary scan $data @${position}Sucu length type
-        if {$length < 4 || $length % 2 || $position + $length > $size} {
-            error "layout $path: bad record of length $length at byte $position"
-        }
-        if {$position == 0 && $type != 0} {
-            error "layout $path does not start with a GDS HEADER record"
-        }
-        if {$type == 6} {
-            lappend names [string trimright [string range $data [expr {$position + 4}] [expr {$position + $length - 1}]] "\0"]
-        }
-        set last $type
-        incr position $length
-        if {$type == 4} {
-            break
-        }
+    if {![llength $records] || [egstm::gds_type [lindex $records 0]] != 0} {
+        error "layout $path does not start with a GDS HEADER record"
     }
-    if {$last != 4} {
+    if {[egstm::gds_type [lindex $records end]] != 4} {
         error "layout $path ends without ENDLIB"
+    }
+    set names {}
+    foreach record $records {
+        if {[egstm::gds_type $record] == 6} {
+            lappend names [string trimright [string range $record 4 end] "\0"]
+        }
     }
     if {$cell ni $names} {
         error "layout $path has no structure $cell"

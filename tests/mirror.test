@@ -210,7 +210,7 @@ test mirror-gds-text "a text file in place of the GDS fails" -body {
     set channel [open $path w]
     puts $channel "not a stream"
     close $channel
-    failure [runLayout egstm_mirror_sym --gds $path] {*layout */text.gds: bad record*}
+    failure [runLayout egstm_mirror_sym --gds $path] {*layout */text.gds: GDS record at byte 0 is garbled}
 } -result failed
 
 test mirror-gds-truncated "a GDS cut short fails" -body {
