@@ -174,4 +174,4 @@ A second reading of the plan, filed as an issue, raised three cases: an input th
 Not yet reviewed
 ----------------
 
-Sense-amplifier kickback and offset, the sense amplifier's Liberty arcs and DRC were not part of this review. They are left to the benches and to each cell's own issue, and the offset has its locked rows (sa_1_offset and sa_2_offset).
+Sense-amplifier kickback and offset, the sense amplifier's Liberty arcs and DRC were not part of this review. They are left to the benches and to each cell's own issue. Since then egstm_sa_1 has been drawn and passes the kit's DRC, and its offset bench (locked row sa_1_offset) finds no wrong decision on 120 mV over 30 mismatch samples at tt and at ss. Kickback into the MCML outputs waits for the sense bench on egstm_add4_top, and the Liberty arcs for the characterisation issue.
