@@ -274,7 +274,7 @@ proc mirror::checkGds {path cell} {
 proc mirror::magicScript {} {
     return {
         proc mirror_run {} {
-            global cell gds axis_nm plain flip placed
+            global cell gds shift_nm plain flip placed
             drc off
             gds read $gds
             if {[cellname list exists $cell] eq "0"} {
@@ -293,11 +293,11 @@ proc mirror::magicScript {} {
             box values 0 0 1 1
             units internal
             set per_um [lindex [box values] 2]
-            if {($axis_nm * $per_um) % 1000} {
+            if {($shift_nm * $per_um) % 1000} {
                 error "the axis is off Magic's internal grid of [expr {1000.0 / $per_um}] nm"
             }
             load $placed -silent
-            getcell $plain h child 0 0 parent [expr {$axis_nm * $per_um / 1000}] 0
+            getcell $plain h child 0 0 parent [expr {$shift_nm * $per_um / 1000}] 0
             flatten -nolabels $flip
 
             foreach name [list $plain $flip] {
@@ -344,7 +344,9 @@ proc mirror::runMagic {cell gds window scratch} {
     set channel [open $script w]
     puts $channel [list set cell $cell]
     puts $channel [list set gds [file normalize $gds]]
-    puts $channel [list set axis_nm [expr {[dict get $window x0] + [dict get $window x1]}]]
+    # The copy flipped about x = 0 lands on the mirror image when it is
+    # moved by twice the axis, x0 + x1
+    puts $channel [list set shift_nm [expr {[dict get $window x0] + [dict get $window x1]}]]
     puts $channel [list set plain $plain]
     puts $channel [list set flip $flip]
     puts $channel [list set placed ${cell}__mirror_placed]
