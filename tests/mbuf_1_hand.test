@@ -3,30 +3,12 @@
 package require tcltest
 namespace import ::tcltest::*
 
+source [file join [file dirname [file normalize [info script]]] bench_procs.tcl]
+
 namespace eval mbuf_1_hand {
+    namespace import ::benchProcs::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pdk $::env(PDK_ROOT)
-
-    # figures printed by signoff sim as "name=number"
-    proc figure {text name} {
-        set number {[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
-        if {![regexp "(^|\[ ,:\])${name}=($number)(,|\\s|$)" $text -> - value]} {
-            error "figure $name missing or unreadable"
-        }
-        return $value
-    }
-
-    # true when measured lies within tolerance (a fraction) of expected
-    proc agrees {measured expected tolerance} {
-        expr {abs($measured - $expected) <= $tolerance * abs($expected)}
-    }
-
-    proc metres {value} {
-        if {![regexp {^([0-9.eE+-]+)([unm]?)$} $value -> number unit]} {
-            error "size $value unreadable"
-        }
-        expr {$number * [dict get {u 1e-6 n 1e-9 m 1e-3 {} 1.0} $unit]}
-    }
 
     # W and L of the first device in the schematic whose line matches pattern
     proc size {pattern} {

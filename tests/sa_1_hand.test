@@ -3,7 +3,10 @@
 package require tcltest
 namespace import ::tcltest::*
 
+source [file join [file dirname [file normalize [info script]]] bench_procs.tcl]
+
 namespace eval sa_1_hand {
+    namespace import ::benchProcs::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pdk $::env(PDK_ROOT)
     variable vdd 1.2
@@ -15,15 +18,6 @@ namespace eval sa_1_hand {
     variable gateFarads 1.5e-9
     variable drainFarads 1.0e-9
 
-    # figures printed by signoff sim as "name=number"
-    proc figure {text name} {
-        set number {[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
-        if {![regexp "(^|\[ ,:\])${name}=($number)(,|\\s|$)" $text -> - value]} {
-            error "figure $name missing or unreadable"
-        }
-        return $value
-    }
-
     # figures echoed by a deck as "name = number", one a line
     proc printed {log name} {
         set number {[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
@@ -33,24 +27,12 @@ namespace eval sa_1_hand {
         return $value
     }
 
-    # true when measured lies within tolerance (a fraction) of expected
-    proc agrees {measured expected tolerance} {
-        expr {abs($measured - $expected) <= $tolerance * abs($expected)}
-    }
-
     # true when measured lies within a factor of expected, both positive
     proc within_factor {measured expected factor} {
         if {$measured <= 0 || $expected <= 0} {
             error "factor of $measured over $expected has no meaning"
         }
         expr {$measured <= $factor * $expected && $expected <= $factor * $measured}
-    }
-
-    proc metres {value} {
-        if {![regexp {^([0-9.eE+-]+)([unm]?)$} $value -> number unit]} {
-            error "size $value unreadable"
-        }
-        expr {$number * [dict get {u 1e-6 n 1e-9 m 1e-3 {} 1.0} $unit]}
     }
 
     # Every device of the schematic by lower-case instance name: its drain,
@@ -198,48 +180,6 @@ namespace eval sa_1_hand {
             lappend times [expr {1e12 * $value}]
         }
         list [printed $log errors] [printed $log decision_ps] {*}$times
-    }
-
-    # columns of an ngspice wrdata file with one scale and vector names
-    proc waveform {file} {
-        set channel [open $file]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
-        set names [lindex $lines 0]
-        if {[llength $lines] < 3 || [lindex $names 0] ne "time"} {
-            error "$file is not a wrdata table"
-        }
-        set table [dict create]
-        foreach name $names {
-            dict set table $name {}
-        }
-        foreach line [lrange $lines 1 end] {
-            if {[llength $line] != [llength $names]} {
-                error "$file: short row \"$line\""
-            }
-            foreach name $names value $line {
-                if {![string is double -strict $value]} {
-                    error "$file: value $value unreadable"
-                }
-                dict lappend table $name $value
-            }
-        }
-        return $table
-    }
-
-    # first time after start where values cross level in the sense given
-    proc crossing {times values level sense {start 0}} {
-        set sign [dict get {rise 1 fall -1} $sense]
-        set lastTime {}
-        foreach time $times value $values {
-            if {$lastTime ne "" && $time >= $start
-                    && $sign * ($lastValue - $level) < 0 && $sign * ($value - $level) >= 0} {
-                return [expr {$lastTime + ($level - $lastValue) * ($time - $lastTime) / ($value - $lastValue)}]
-            }
-            set lastTime $time
-            set lastValue $value
-        }
-        error "no $sense crossing of $level after $start"
     }
 
     # Time in ps from each CLK rise through vdd/2 to the first sense node
