@@ -2,6 +2,7 @@
 
 CELLS      := egstm_pgen_1 egstm_sa_1 egstm_mbuf_1
 MCML_CELLS := egstm_mbuf_1
+ARRAYS     := egstm_mabut
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -9,13 +10,14 @@ PROCS   := $(wildcard magic/*.tcl) spec/template.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 
 BLOCK       := build/block/egstm_pulse_blk
 BLOCK_CELLS := egstm_pgen_1 egstm_sa_1
 
 .PHONY: all block views template-check test check clean
 
-all: $(GDS) block
+all: $(GDS) $(ARRAY_GDS) block
 
 .SECONDEXPANSION:
 
@@ -25,6 +27,14 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(PROCS)
 	EGSTM_CELL=$* $(MAGIC) magic/egstm.tcl </dev/null >build/log/$*.magic.log 2>&1 \
 	    || { tail -20 build/log/$*.magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# Abutment array of the MCML cells, and its schematic from the same instance list
+build/gds/egstm_mabut.gds build/spice/egstm_mabut.spice &: cells/egstm_mabut/egstm_mabut.tcl $(PROCS) \
+    $(MCML_CELLS:%=build/gds/%.gds) $(MCML_CELLS:%=build/lef/%.lef)
+	@mkdir -p build/log
+	EGSTM_ARRAY=egstm_mabut EGSTM_MCML="$(MCML_CELLS)" $(MAGIC) magic/egstm.tcl </dev/null \
+	    >build/log/egstm_mabut.magic.log 2>&1 || { tail -20 build/log/egstm_mabut.magic.log; exit 1; }
+	@test -s build/gds/egstm_mabut.gds && test -s build/spice/egstm_mabut.spice
 
 # Row-cell block, placed and routed, then merged with the cells' GDS
 block: $(BLOCK).gds
@@ -50,10 +60,10 @@ template-check: $(GDS)
 	    tclsh checks/template.tcl $$cell build/gds/$$cell.gds build/lef/$$cell.lef $$flag || status=1; \
 	done; exit $$status
 
-test: $(GDS)
+test: $(GDS) $(ARRAY_GDS)
 	tclsh tests/all.tcl
 
-check: test template-check block
+check: test template-check block $(ARRAY_GDS)
 	signoff run signoff/egstm.toml
 
 clean:

@@ -39,6 +39,8 @@ The outline is the LEF SIZE. The sign-off figure is signoff's lvs figure CELL.ar
 
 The measured columns come from the sign-off run of this commit (``make check``, ``signoff run signoff/egstm.toml``, figures egstm_mbuf_1.area_um2, egstm_pgen_1.area_um2 and egstm_sa_1.area_um2 of its report.json).
 
+egstm_mbuf_1 was re-drawn to the MCML edge rules (design review DR-28) in the same 8 sites, and its area_um2 is unchanged.
+
 egstm_pgen_1 misses its 10-site target. Its 16 devices fit only one tier of NMOS between the tap and the well, the w 0.6 um PMOS of the output stage can share no contact with its narrower neighbours, and the kit generator's gate landing spans the whole channel length, so each chain drain must run outside its contact. It is still smaller than the kit's xor2_1 and dlygate4sd3_1, the pair it replaces.
 
 egstm_sa_1 meets its 20-site target and takes three quarters of the kit's sg13g2_dfrbpq_1, the flip-flop it stands in for, although the kit cell also has a reset. The legs fill the left half, and the two output inverters and the NOR latch sit in one row of six gate columns on the right. To reach 20 sites every diffusion strip shares its contacts, so the devices of each strip have one width (0.8 um in the legs' NMOS strip, 0.4 um in their PMOS strips, 0.42 and 0.6 um on the output side), which makes the latch's pull-ups smaller than the kit's.

@@ -22,7 +22,7 @@ The differential MCML buffer. A tail NMOS (0.45/0.3 um, gate on TAIL) feeds an i
      - out
      - MCML levels, Y = A while TAIL is high
 
-Measured by the mbuf_1 bench on the netlist that ``signoff extract`` writes (``signoff sim signoff/egstm.toml mbuf_1 --corner tt`` and ``--corner ss``), with the input driven from a copy of the cell and one like gate as the load:
+Measured by the mbuf_1 bench on the netlist that ``signoff extract`` writes (``signoff sim signoff/egstm.toml mbuf_1 --corner tt`` and ``--corner ss``, run again on the layout re-drawn to the edge rules below), with the input driven from a copy of the cell and one like gate as the load:
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ Measured by the mbuf_1 bench on the netlist that ``signoff extract`` writes (``s
      -
    * - wake_ps
      - 50.4
-     - 86.1
+     - 86.2
      -
    * - max_rate_ghz
      - 12
@@ -161,3 +161,12 @@ Measured by the pgen_1 bench on the extracted netlist, into two sg13g2_or2_1 inp
 The width is set for the TAIL net rather than for Y (design review DR-17). The OR tree and pulse buffer of the block stretch the pulse by about 180 ps at tt and 290 ps at ss, so TAIL should come out near 570 ps at tt, which covers Td and the sense amplifier's least CLK-high time, and near 950 ps at ss, which keeps the bit under 2 ns.
 
 Note that most of the chain's delay comes from the wiring. On the schematic alone the pulse is only about 235 ps wide at tt and peaks at 85% of VDD, so a sizing run on the schematic says little about this cell.
+
+MCML abutment
+-------------
+
+MCML cells abut one another in the adder's rows and sit beside kit cells in a block, so each one is drawn to the edge rules of spec/template.tcl. The rails, taps, N-well, implant bands and the Metal2 pulse track reach the side edges and merge with the neighbour's. Everything else keeps half of the kit's spacing rule for its layer from every edge, the top and bottom included, because a flipped row meets the cell over the shared rail. The kit's own cells follow the same pattern (sg13g2_and2_1 brings its gate poly and Metal1 to 0.105 um from its left edge).
+
+The rhigh loads need nSD and EXTBlock over the same area as their pSD. In an MCML cell all three are drawn as one band over the upper half of the row, at the y of the kit's PMOS pSD band and across the full width. Two MCML cells then merge their bands, and a kit cell's pSD band, which runs 0.07 um past its edge, overlaps ours. Before this band existed the loads' implants stopped 0.01 um inside the edge, and two egstm_mbuf_1 side by side left a 0.02 um EXTBlock gap (design review DR-28).
+
+egstm_mabut is the test of these rules. It is built by magic/array.tcl from the list of MCML cells in the Makefile (MCML_CELLS), in three rows that share rails above and below. Each row starts with a walk through every ordered pair of MCML cells, plain and mirrored, so every pair and flip abuts once, and then puts each MCML cell in both flips between sg13g2_inv_1, sg13g2_buf_1 and sg13g2_and2_1, each kit cell plain and mirrored. The array proc writes the schematic from the same instance list, with the kit cells' ports taken from the kit's CDL, and sign-off runs drc and lvs on it in every run. A cell added to MCML_CELLS joins the array on the next build.

@@ -166,6 +166,28 @@ Drawing egstm_pgen_1 and egstm_mbuf_1 changed the plan in five places: the pulse
 
 The reviewer also checked, and found to hold, that the AOI22 computes A xor D with no glitch outside the pulse, that one nor3_1 input is within the rated load of two or2_1 inputs, that the rhigh value does not depend on its body and Magic takes the body from the well (so the schematic ties it to VDD), and that mbuf_1 steers 86% of its tail at tt and 94% at ss from a 300 mV input.
 
+Review of the next work
+-----------------------
+
+After the first cells one reviewer read the plan with the next three pieces of work (the sum and carry gates, characterisation and the adder macro), by reading and with two short ngspice sweeps on the extracted cells. Its rows are entered here as the issue that covers each is taken up. DR-28 was found by placing built cells side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+     - Status
+   * - DR-28
+     - Two built egstm_mbuf_1 side by side fail the kit's DRC. The loads' implants and EXTBlock stop 0.01 um inside the cell edge, so two cells leave a 0.02 um gap against EXTB.b (0.31 um), and a mirrored cell on the left of a plain one brings the Metal2 landings of YN to 0.18 um apart (M2.b). The first run of egstm_mabut found one more case: the Via1 from Metal2 onto the VDD rail came 0.01 um from the top edge, so a flipped row above broke V1.b and M2.b. The plan judged MCML abutment only with the macro, so every macro row would have failed DRC.
+     - high
+     - Edge rules in spec/template.tcl: rails, taps, wells, implant bands and the pulse track reach the side edges, everything else keeps half of its spacing rule from every edge. The loads sit in one pSD, nSD and EXTBlock band across the cell. egstm_mbuf_1 was re-drawn to the rules in the same 8 sites. egstm_mabut, built by magic/array.tcl, holds every pair and flip of the MCML cells and each between kit cells.
+     - egstm_mabut drc and lvs in every sign-off run; the fault mbuf_edge_metal2 (the YN landing one 0.005 um step inside the Metal2 rule) must fail egstm_mabut's drc
+     - fixed for egstm_mbuf_1; later MCML cells join egstm_mabut
+
 Second reading
 --------------
 

@@ -35,18 +35,8 @@ namespace eval egstm {
         writeall force
         gds write [file join $build gds $cell.gds]
         rhigh_layers [file join $build gds $cell.gds]
-        if {[property LEFclass] eq "CORE"} {
-            pmos_band [file join $build gds $cell.gds] $cell $width
-        }
+        set band [dict get {CORE pmos_implant BLOCK load_implant} [property LEFclass]]
+        implant_band [file join $build gds $cell.gds] $cell $width $band
         lef write [file join $build lef $cell.lef]
     }
-}
-
-# Batch entry: magic -dnull -noconsole -rcfile <kit magicrc> magic/egstm.tcl, with EGSTM_CELL set
-if {[info exists ::env(EGSTM_CELL)]} {
-    if {[catch {egstm::build $::env(EGSTM_CELL)} message]} {
-        puts stderr "egstm build $::env(EGSTM_CELL): $message"
-        exit 1
-    }
-    quit -noprompt
 }

@@ -147,17 +147,25 @@ namespace eval egstm {
             [binary format Scc 4 17 0]] ""]
     }
 
-    # The kit's row cells draw pSD as one band over the PMOS half, past both
-    # side edges, while Magic draws it only around each device. A kit cell
-    # next to ours would leave pSD notches under 0.31 um (pSD.b), so each row
-    # cell gets the band in its top structure.
-    proc pmos_band {path cell width} {
-        set records [gds_load $path]
+    variable gds_layers {pSD {14 0} nSD {7 0} EXTBlock {111 0}}
 
-        set band [spec pmos_implant]
+    # The kit's row cells draw pSD as one band over the PMOS half, past both
+    # side edges, while Magic draws implants only around each device. A kit
+    # cell next to ours would leave notches under 0.31 um (pSD.b, EXTB.b),
+    # so each cell gets its band of the template in its top structure.
+    proc implant_band {path cell width band} {
+        variable gds_layers
+        set records [gds_load $path]
+        set scale [gds_per_um $records]
+
+        set band [spec $band]
         set over [dict get $band overhang]
-        set element [gds_boundary [gds_per_um $records] 14 0 [expr {-$over}] [dict get $band y0] \
-            [expr {$width + $over}] [dict get $band y1]]
+        set elements ""
+        foreach layer [dict get $band layers] {
+            lassign [dict get $gds_layers $layer] number datatype
+            append elements [gds_boundary $scale $number $datatype [expr {-$over}] [dict get $band y0] \
+                [expr {$width + $over}] [dict get $band y1]]
+        }
 
         set output {}
         set structure ""
@@ -167,7 +175,7 @@ namespace eval egstm {
                 6 { set structure [string trimright [string range $record 4 end] "\0"] }
                 7 {
                     if {$structure eq $cell} {
-                        append output $element
+                        append output $elements
                         incr added
                     }
                 }

@@ -15,7 +15,31 @@ namespace eval egstm {
     dict set template ptap         {layer Activ y0 -0.15 y1 0.15}
     dict set template ptap_implant {layer pSD y0 -0.18 y1 0.18 overhang 0.07}
     dict set template ntap         {layer Activ y0 3.63 y1 3.93}
-    dict set template pmos_implant {layer pSD y0 1.76 y1 3.60 overhang 0.07}
+    dict set template pmos_implant {layers {pSD} y0 1.76 y1 3.60 overhang 0.07}
+
+    # The loads of every MCML cell lie in one implant band over the PMOS
+    # half. The kit's rhigh needs nSD and EXTBlock over the same area as its
+    # pSD, and all three reach the side edges, so neighbouring MCML cells
+    # merge their bands and a kit cell's pSD band runs on into ours.
+    dict set template load_implant {layers {pSD nSD EXTBlock} y0 1.76 y1 3.60 overhang 0.0}
+
+    # Cell edges. The rails, taps, wells, implant bands and the pulse track
+    # reach the side edges and merge with the neighbour's. Everything else
+    # keeps half of the kit's spacing rule from every edge, as the kit's
+    # cells do (sg13g2_and2_1 brings GatPoly and Metal1 to 0.105 um). That
+    # holds at the top and bottom too, where a flipped row meets ours over
+    # a shared rail, so a Via1 onto a rail sits at least 0.11 um inside.
+    dict set template edge_reach {vss_rail vdd_rail nwell ptap ptap_implant ntap pmos_implant load_implant track}
+    dict set template edge_keep {
+        Activ    {rule Act.b  space 0.21}
+        GatPoly  {rule Gat.b  space 0.18}
+        Cont     {rule Cnt.b  space 0.18}
+        Metal1   {rule M1.b   space 0.18}
+        Via1     {rule V1.b   space 0.22}
+        Metal2   {rule M2.b   space 0.21}
+        pSD      {rule pSD.b  space 0.31}
+        EXTBlock {rule EXTB.b space 0.31}
+    }
 
     # Signal pins on Metal1. Each pin holds a square of the landing size
     # centred on the 0.48 um vertical Metal2 pitch of the tech LEF, so a Via1

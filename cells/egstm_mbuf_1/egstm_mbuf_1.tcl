@@ -42,18 +42,19 @@ proc egstm::draw_egstm_mbuf_1 {} {
     egstm::path metal1 0.26 $m2Dx 0.95 3.6 0.95 3.6 $lry
     egstm::rect metal1 3.47 $lry $lrx [expr {$lry + 0.2}]
 
-    # YN: M1 drain out to the left, then on Metal2 past the lower load to the upper one
-    egstm::path metal1 0.26 $m1Dx 0.95 0.24 0.95 0.24 1.72
-    egstm::via1 0.24 1.72
-    egstm::path metal2 0.2 0.24 1.72 0.24 $uly $ulx $uly
+    # YN: M1 drain out to the left, then on Metal2 past the lower load to
+    # the upper one. The via landing keeps half of M2.b from the edge.
+    egstm::path metal1 0.26 $m1Dx 0.95 0.255 0.95 0.255 1.72
+    egstm::via1 0.255 1.72
+    egstm::path metal2 0.2 0.255 1.72 0.255 $uly $ulx $uly
     egstm::via1 $ulx $uly
 
     # VDD: upper load straight up, lower load on Metal2 past the upper one
     egstm::wire metal1 0.26 $urx $ury $urx 3.7
     egstm::wire metal1 0.3 $llx $lly 0.85 $lly
     egstm::via1 0.85 $lly
-    egstm::wire metal2 0.2 0.85 $lly 0.85 3.62
-    egstm::via1 0.85 3.62
+    egstm::wire metal2 0.2 0.85 $lly 0.85 3.52
+    egstm::via1 0.85 3.52
 
     # Gate pins widened over a landing on the pin grid
     egstm::rect metal1 [expr {$m1Gx - 0.13}] 1.39 1.06 1.61

@@ -27,6 +27,13 @@ generators), wires and pins, and cells/CELL/CELL.tcl each cell. The
 schematics in cells/CELL/CELL.spice are written from the circuits and never
 read back from the layouts.
 
+magic/array.tcl places cells, ours and the kit's, in rows that share rails,
+and writes the array's schematic from the same instance list. Its first use
+is egstm_mabut (cells/egstm_mabut/), which puts every MCML cell beside every
+other in both flips and between kit cells, so that sign-off's DRC and LVS
+judge the edge rules of spec/template.tcl. A new MCML cell joins it through
+MCML_CELLS in the Makefile.
+
 The row cells are also placed and routed by OpenROAD in a small block,
 egstm_pulse_blk (block/): four pulse generators, a kit or4 and a kit
 buffer, the start of the adder's pulse path, and a sense amplifier clocked
