@@ -60,7 +60,7 @@ template-check: $(GDS)
 	    tclsh checks/template.tcl $$cell build/gds/$$cell.gds build/lef/$$cell.lef $$flag || status=1; \
 	done; exit $$status
 
-test: $(GDS) $(ARRAY_GDS)
+test: $(GDS)
 	tclsh tests/all.tcl
 
 check: test template-check block $(ARRAY_GDS)
