@@ -6,7 +6,7 @@ ARRAYS     := egstm_mabut
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-PROCS   := $(wildcard magic/*.tcl) spec/template.tcl
+PROCS   := $(wildcard magic/*.tcl) spec/template.tcl checks/template.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)

@@ -1,6 +1,8 @@
 # Cells placed in rows on the site grid, with the layout and the schematic
 # written from one instance list
 
+source [file join $egstm::root checks template.tcl]
+
 namespace eval egstm {
 
     proc kit_stdcell {args} {
@@ -11,37 +13,20 @@ namespace eval egstm {
         return [string match sg13g2_* $cell]
     }
 
-    # Width of a cell from the SIZE of its LEF macro
+    # Width of a cell in nm, from its LEF macro as the template check reads it
     proc lef_width {path cell} {
         variable lef_widths
-        if {[info exists lef_widths($path,$cell)]} {
-            return $lef_widths($path,$cell)
-        }
-        set channel [open $path]
-        set macro ""
-        set size ""
-        while {[gets $channel line] >= 0} {
-            set words [regexp -all -inline {\S+} $line]
-            switch -- [lindex $words 0] {
-                MACRO { set macro [lindex $words 1] }
-                SIZE {
-                    if {$macro eq $cell} {
-                        set size [lrange $words 1 3]
-                        break
-                    }
-                }
+        if {![info exists lef_widths($path,$cell)]} {
+            set macro [template::readLef $path $cell]
+            if {![dict exists $macro width]} {
+                error "$path has no SIZE for $cell"
             }
+            if {[dict get $macro height] != [template::nm [spec height]]} {
+                error "$cell is [template::um [dict get $macro height]] um high, not one row"
+            }
+            set lef_widths($path,$cell) [dict get $macro width]
         }
-        close $channel
-        if {[llength $size] != 3 || [lindex $size 1] ne "BY"} {
-            error "$path has no SIZE for $cell"
-        }
-        lassign $size width - height
-        if {abs($height - [spec height]) > 1e-6} {
-            error "$cell is $height um high, not one row"
-        }
-        set lef_widths($path,$cell) $width
-        return $width
+        return $lef_widths($path,$cell)
     }
 
     # Port order of a subcircuit in a SPICE or CDL file
@@ -93,11 +78,11 @@ namespace eval egstm {
                 if {$flip ni {N FN}} {
                     error "instance of $cell has flip $flip, not N or FN"
                 }
-                set width [lef_width [dict get [cell_views $cell] lef] $cell]
-                set sites [expr {$width / $site}]
-                if {abs($sites - round($sites)) > 1e-6} {
-                    error "$cell is $width um wide, off the $site um site grid"
+                set width_nm [lef_width [dict get [cell_views $cell] lef] $cell]
+                if {$width_nm % [template::nm $site] != 0} {
+                    error "$cell is [template::um $width_nm] um wide, off the $site um site grid"
                 }
+                set width [expr {$width_nm / 1000.0}]
                 set orient [dict get {N,0 0 FN,0 h N,1 v FN,1 180} $flip,[expr {$row_index % 2}]]
                 dict set instance name "X${row_index}_$column"
                 dict set instance x $x

@@ -26,9 +26,9 @@ namespace eval egstm {
     # Cell edges. The rails, taps, wells, implant bands and the pulse track
     # reach the side edges and merge with the neighbour's. Everything else
     # keeps half of the kit's spacing rule from every edge, as the kit's
-    # cells do (sg13g2_and2_1 brings GatPoly and Metal1 to 0.105 um). That
-    # holds at the top and bottom too, where a flipped row meets ours over
-    # a shared rail, so a Via1 onto a rail sits at least 0.11 um inside.
+    # cells do. That holds at the top and bottom too, where a flipped row
+    # meets ours over a shared rail, so a Via1 onto a rail sits at least
+    # 0.11 um inside.
     dict set template edge_reach {vss_rail vdd_rail nwell ptap ptap_implant ntap pmos_implant load_implant track}
     dict set template edge_keep {
         Activ    {rule Act.b  space 0.21}
