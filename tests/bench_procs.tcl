@@ -1,7 +1,7 @@
 # Procs shared by the benches' second checks: figures, tolerances and waveforms
 
 namespace eval benchProcs {
-    namespace export figure agrees metres waveform crossing
+    namespace export figure agrees metres waveform crossing printed signoffSim runDeck
 }
 
 # figures printed by signoff sim as "name=number"
@@ -65,4 +65,65 @@ proc benchProcs::crossing {times values level sense {start 0}} {
         set lastValue $value
     }
     error "no $sense crossing of $level after $start"
+}
+
+# a value echoed by a deck as "name = number" on a line of its own
+proc benchProcs::printed {log name} {
+    set number {[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
+    if {![regexp -line "^${name} = ($number)\\s*$" $log -> value]} {
+        error "deck printed no readable $name"
+    }
+    return $value
+}
+
+# What signoff sim prints for a bench on the schematic, without mismatch,
+# run once a bench and corner. A missed limit exits non-zero, yet its
+# figures still count here.
+proc benchProcs::signoffSim {root name {corner tt}} {
+    variable runs
+    if {![info exists runs($name,$corner)]} {
+        set here [pwd]
+        cd $root
+        try {
+            catch {exec signoff sim signoff/egstm.toml $name --schematic --corner $corner --samples 0 2>@1} runs($name,$corner)
+        } finally {
+            cd $here
+        }
+    }
+    return $runs($name,$corner)
+}
+
+# Runs deck lines in folder with the kit's tt models, one thread, after
+# the title line. Returns ngspice's output; an error or failed measure fails.
+proc benchProcs::runDeck {folder lines {header {}}} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    file delete -force $folder
+    file mkdir $folder
+
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    foreach osdi {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi '[file join $models osdi $osdi.osdi]'"
+    }
+    close $channel
+
+    set kit [list \
+        ".lib [file join $models models cornerMOSlv.lib] mos_tt" \
+        ".lib [file join $models models cornerRES.lib] res_typ" \
+        ".temp 25" ".option seed=1" ".param vdd=1.2"]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join [concat [lrange $lines 0 0] $kit $header [lrange $lines 1 end]] \n]
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} log]
+    } finally {
+        cd $here
+    }
+    if {$status || [regexp -nocase -line {^.*(error|failed).*$} $log line]} {
+        error "deck in $folder failed: [expr {$status ? $log : $line}]"
+    }
+    return $log
 }

@@ -77,15 +77,7 @@ namespace eval mbuf_1_hand {
 
     proc bench {} {
         variable root
-        variable bench
-        if {![info exists bench]} {
-            set here [pwd]
-            cd $root
-            # a missed limit exits non-zero, yet its figures still count here
-            catch {exec signoff sim signoff/egstm.toml mbuf_1 --schematic --corner tt 2>@1} bench
-            cd $here
-        }
-        return $bench
+        signoffSim $root mbuf_1
     }
 
     test mbuf_1_hand-1 {tail current matches the half cell alone} -body {

@@ -92,26 +92,9 @@ namespace eval mbuf_1_timing {
         return [list $folder $log]
     }
 
-    # a value echoed by a deck as "name = number" on a line of its own
-    proc printed {log name} {
-        set number {[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
-        if {![regexp -line "^${name} = ($number)\\s*$" $log -> value]} {
-            error "deck printed no readable $name"
-        }
-        return $value
-    }
-
     proc bench {} {
         variable root
-        variable bench
-        if {![info exists bench]} {
-            set here [pwd]
-            cd $root
-            # a missed limit exits non-zero, yet its figures still count here
-            catch {exec signoff sim signoff/egstm.toml mbuf_1 --schematic --corner tt 2>@1} bench
-            cd $here
-        }
-        return $bench
+        signoffSim $root mbuf_1
     }
 
     # settled differential output, tail current times the load

@@ -200,15 +200,7 @@ namespace eval pgen_1_hand {
 
     proc bench {} {
         variable root
-        variable bench
-        if {![info exists bench]} {
-            set here [pwd]
-            cd $root
-            # a missed limit exits non-zero, yet its figures still count here
-            catch {exec signoff sim signoff/egstm.toml pgen_1 --schematic --corner tt 2>@1} bench
-            cd $here
-        }
-        return $bench
+        signoffSim $root pgen_1
     }
 
     # synthetic wrdata table at 100 ps steps, A high from 100 to 400 ps

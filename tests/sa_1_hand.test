@@ -18,15 +18,6 @@ namespace eval sa_1_hand {
     variable gateFarads 1.5e-9
     variable drainFarads 1.0e-9
 
-    # figures echoed by a deck as "name = number", one a line
-    proc printed {log name} {
-        set number {[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
-        if {![regexp -line "^${name} = ($number)\\s*$" $log -> value]} {
-            error "$name missing or unreadable in the deck's output"
-        }
-        return $value
-    }
-
     # true when measured lies within a factor of expected, both positive
     proc within_factor {measured expected factor} {
         if {$measured <= 0 || $expected <= 0} {
@@ -314,18 +305,10 @@ namespace eval sa_1_hand {
         list $decide [expr {$decide + $rise}]
     }
 
+    # without mismatch, as the second simulations are
     proc bench {name} {
         variable root
-        variable benches
-        if {![info exists benches($name)]} {
-            set here [pwd]
-            cd $root
-            # Without mismatch, as the second simulations are. A missed limit
-            # exits non-zero, yet its figures still count here.
-            catch {exec signoff sim signoff/egstm.toml $name --schematic --corner tt --samples 0 2>@1} benches($name)
-            cd $here
-        }
-        return $benches($name)
+        signoffSim $root $name
     }
 
     # Synthetic wrdata table at 10 ps steps, CLK high from 100 to 400 ps and
