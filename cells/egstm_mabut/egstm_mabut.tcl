@@ -39,11 +39,15 @@ proc egstm::rows_egstm_mabut {mcml} {
         lappend variants [list $cell N] [list $cell FN]
     }
 
+    set walk [pair_walk $variants]
     set rows {}
     foreach row_index {0 1 2} {
-        # MCML cells side by side; their pulse tracks join into one net
+        # MCML cells side by side; their pulse tracks join into one net. The
+        # middle row walks backwards, so across each shared rail a cell meets
+        # other cells than its own flipped copy.
         set row {}
-        foreach variant [pair_walk $variants] {
+        set order [expr {$row_index % 2 ? [lreverse $walk] : $walk}]
+        foreach variant $order {
             lassign $variant cell flip
             lappend row [dict create cell $cell flip $flip nets [list TAIL TAIL_$row_index]]
         }
