@@ -91,6 +91,9 @@ proc template::loadTemplate {path} {
         }
     }
     dict set result track net [dict get $spec track net]
+
+    # Metal2 spacing, which a router's Via1 on a pin keeps from the track
+    dict set result track_space [nm [dict get $spec edge_keep Metal2 space]]
     return $result
 }
 
@@ -608,8 +611,12 @@ proc template::holdStrip {what rects x0 x1 y0 y1} {
     }
 }
 
-# A square of side landing centred on x = k * pitch, anywhere in y
-proc template::landingSites {rects width height pitch landing} {
+# A square of side landing centred on x = k * pitch, anywhere in y from
+# low to high (by default the whole height)
+proc template::landingSites {rects width height pitch landing {low 0} {high ""}} {
+    if {$high eq ""} {
+        set high $height
+    }
     set half [expr {$landing / 2}]
     set sites {}
     for {set centre 0} {$centre + $half <= $width} {incr centre $pitch} {
@@ -617,7 +624,7 @@ proc template::landingSites {rects width height pitch landing} {
             continue
         }
         set run 0
-        foreach slab [slabs $rects [expr {$centre - $half}] [expr {$centre + $half}] 0 $height] {
+        foreach slab [slabs $rects [expr {$centre - $half}] [expr {$centre + $half}] $low $high] {
             lassign $slab low high gaps
             if {[llength $gaps]} {
                 set run 0
@@ -969,9 +976,21 @@ proc template::checkLef {macro spec mcml} {
             finding "LEF: pin $name has no $layer shape"
             continue
         }
-        set sites [landingSites $rects $width $height [dict get $spec pin_pitch] [dict get $spec pin_landing]]
+        set pitch [dict get $spec pin_pitch]
+        set landing [dict get $spec pin_landing]
+        set sites [landingSites $rects $width $height $pitch $landing]
         if {![llength $sites]} {
-            finding "LEF: pin $name holds no [um [dict get $spec pin_landing]] um square centred on x = k * [um [dict get $spec pin_pitch]] um"
+            finding "LEF: pin $name holds no [um $landing] um square centred on x = k * [um $pitch] um"
+        } elseif {$mcml} {
+            # The square stands for the Metal2 of a router's Via1, which
+            # must keep its spacing from the pulse track
+            lassign [trackSpan $spec] low high
+            set space [dict get $spec track_space]
+            set below [landingSites $rects $width $height $pitch $landing 0 [expr {$low - $space}]]
+            set above [landingSites $rects $width $height $pitch $landing [expr {$high + $space}] $height]
+            if {![llength $below] && ![llength $above]} {
+                finding "LEF: pin $name has no such square [um $space] um clear of the $net track"
+            }
         }
     }
 }

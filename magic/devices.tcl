@@ -10,6 +10,7 @@ namespace eval egstm {
     # cells route their own Metal1 and Metal2.
     proc device {kind params} {
         variable devices
+        set caller $params
         set fixed {viasrc 0 viadrn 0 viagate 0 guard 0 doports 1}
         set contacts [dict merge {topc 1 botc 0} [dict filter $params key topc botc]]
         if {$kind eq "rhigh"} {
@@ -19,9 +20,20 @@ namespace eval egstm {
         set params [dict merge [sg13g2::${kind}_defaults] $params $fixed $contacts]
         set name "egstm_${kind}_[string map {. p} [join [list \
             [dict get $params w] [dict get $params l] [dict_or $params nf 1]] _]]"
+
+        # Other generator settings go into the name too, so that two cells
+        # that draw one size differently never share a device cell when an
+        # array reads both
+        foreach key [lsort [dict keys $caller]] {
+            if {$key ni {w l nf topc botc}} {
+                append name _$key[string map {. p} [dict get $caller $key]]
+            }
+        }
+
         if {$contacts ne "" && ![dict get $contacts topc] && ![dict get $contacts botc]} {
             append name _nc
         }
+
         if {[dict exists $devices $name]} {
             return $name
         }

@@ -56,14 +56,15 @@ proc egstm::draw_egstm_mbuf_1 {} {
     egstm::wire metal2 0.2 0.85 $lly 0.85 3.52
     egstm::via1 0.85 3.52
 
-    # Gate pins widened over a landing on the pin grid
-    egstm::rect metal1 [expr {$m1Gx - 0.13}] 1.39 1.06 1.61
-    egstm::rect metal1 2.78 1.39 [expr {$m2Gx + 0.13}] 1.61
+    # Gate pins widened over a landing on the pin grid and carried up, so
+    # that a router's Via1 keeps its Metal2 0.21 um clear of the track
+    egstm::rect metal1 [expr {$m1Gx - 0.13}] 1.39 1.06 1.95
+    egstm::rect metal1 2.78 1.39 [expr {$m2Gx + 0.13}] 1.95
 
     # Pins in the schematic's order
     egstm::pin Y metal1 3.23 0.6 3.49 1.1 1 signal output
     egstm::pin YN metal1 0.35 0.6 0.61 1.1 2 signal output
-    egstm::pin A metal1 0.76 1.39 1.06 1.61 3
-    egstm::pin AN metal1 2.78 1.39 3.08 1.61 4
+    egstm::pin A metal1 0.76 1.39 1.06 1.95 3
+    egstm::pin AN metal1 2.78 1.39 3.08 1.95 4
     egstm::rail_pins $width 6
 }

@@ -453,6 +453,39 @@ set cases {
             {LEF: pin A holds no 0.200 um square centred on x = k * 0.480 um}
         }
     }
+    pin-below-track-at-limit {
+        base mcml
+        lef {{RECT 0.380 0.500 0.580 0.900} {RECT 0.380 0.750 0.580 0.950}}
+    }
+    pin-below-track-5nm-near {
+        base mcml
+        lef {{RECT 0.380 0.500 0.580 0.900} {RECT 0.380 0.755 0.580 0.955}}
+        findings {
+            {LEF: pin A has no such square 0.210 um clear of the TAIL track}
+        }
+    }
+    pin-above-track-at-limit {
+        base mcml
+        lef {{RECT 0.380 0.500 0.580 0.900} {RECT 0.380 1.570 0.580 1.770}}
+    }
+    pin-above-track-5nm-near {
+        base mcml
+        lef {{RECT 0.380 0.500 0.580 0.900} {RECT 0.380 1.565 0.580 1.765}}
+        findings {
+            {LEF: pin A has no such square 0.210 um clear of the TAIL track}
+        }
+    }
+    pin-over-track {
+        base mcml
+        lef {{RECT 0.380 0.500 0.580 0.900} {RECT 0.380 0.800 0.580 1.700}}
+        findings {
+            {LEF: pin A has no such square 0.210 um clear of the TAIL track}
+        }
+    }
+    pin-near-track-row-cell {
+        base row
+        lef {{RECT 0.31 1.52 0.625 1.85} {RECT 0.38 1.10 0.58 1.40}}
+    }
     pin-one-of-two-on-grid {
         base mcml
         lef {{RECT 0.380 0.500 0.580 0.900 ;} {RECT 0.600 0.500 0.800 0.900 ;
@@ -655,6 +688,8 @@ END LIBRARY}}
         lef {{RECT 0.000 1.160 3.840 1.360} {RECT 0.000 0.740 3.840 0.940}}
         findings {
             {template: track y 0.840 um or its flipped image 2.940 um is off the 0.840 um track grid}
+            {LEF: pin A has no such square 0.210 um clear of the TAIL track}
+            {LEF: pin AN has no such square 0.210 um clear of the TAIL track}
         }
     }
     template-without-grid {
