@@ -612,10 +612,10 @@ proc template::holdStrip {what rects x0 x1 y0 y1} {
 }
 
 # A square of side landing centred on x = k * pitch, anywhere in y from
-# low to high (by default the whole height)
-proc template::landingSites {rects width height pitch landing {low 0} {high ""}} {
-    if {$high eq ""} {
-        set high $height
+# bottom to top (by default the whole height)
+proc template::landingSites {rects width height pitch landing {bottom 0} {top ""}} {
+    if {$top eq ""} {
+        set top $height
     }
     set half [expr {$landing / 2}]
     set sites {}
@@ -624,7 +624,7 @@ proc template::landingSites {rects width height pitch landing {low 0} {high ""}}
             continue
         }
         set run 0
-        foreach slab [slabs $rects [expr {$centre - $half}] [expr {$centre + $half}] $low $high] {
+        foreach slab [slabs $rects [expr {$centre - $half}] [expr {$centre + $half}] $bottom $top] {
             lassign $slab low high gaps
             if {[llength $gaps]} {
                 set run 0

@@ -475,6 +475,11 @@ set cases {
             {LEF: pin A has no such square 0.210 um clear of the TAIL track}
         }
     }
+    pin-far-column-above-track {
+        base mcml
+        lef {{RECT 0.380 0.500 0.580 0.900 ;} {RECT 0.380 2.500 0.580 2.600 ;
+        RECT 2.780 2.000 2.980 2.400 ;}}
+    }
     pin-over-track {
         base mcml
         lef {{RECT 0.380 0.500 0.580 0.900} {RECT 0.380 0.800 0.580 1.700}}
