@@ -1,7 +1,7 @@
 # egstm: build the cells and their views, then check them
 
-CELLS      := egstm_pgen_1 egstm_sa_1 egstm_mbuf_1
-MCML_CELLS := egstm_mbuf_1
+CELLS      := egstm_pgen_1 egstm_sa_1 egstm_mbuf_1 egstm_mxor2_1 egstm_mmaj3_1
+MCML_CELLS := egstm_mbuf_1 egstm_mxor2_1 egstm_mmaj3_1
 ARRAYS     := egstm_mabut
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

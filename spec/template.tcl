@@ -27,15 +27,16 @@ namespace eval egstm {
     # reach the side edges and merge with the neighbour's. Everything else
     # keeps half of the kit's spacing rule from every edge, as the kit's
     # cells do. That holds at the top and bottom too, where a flipped row
-    # meets ours over a shared rail, so a Via1 onto a rail sits at least
-    # 0.11 um inside.
+    # meets ours over a shared rail. Via1 keeps 0.12 um rather than half of
+    # V1.b, because Magic's GDS reader merges cuts 0.22 um apart, which
+    # would join two nets across a mirrored junction in an array.
     dict set template edge_reach {vss_rail vdd_rail nwell ptap ptap_implant ntap pmos_implant load_implant track}
     dict set template edge_keep {
         Activ    {rule Act.b  space 0.21}
         GatPoly  {rule Gat.b  space 0.18}
         Cont     {rule Cnt.b  space 0.18}
         Metal1   {rule M1.b   space 0.18}
-        Via1     {rule V1.b   space 0.22}
+        Via1     {rule V1.b   space 0.22 keep 0.12}
         Metal2   {rule M2.b   space 0.21}
         pSD      {rule pSD.b  space 0.31}
         EXTBlock {rule EXTB.b space 0.31}
