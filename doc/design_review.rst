@@ -169,7 +169,7 @@ The reviewer also checked, and found to hold, that the AOI22 computes A xor D wi
 Review of the next work
 -----------------------
 
-After the first cells one reviewer read the plan with the next three pieces of work (the sum and carry gates, characterisation and the adder macro), by reading and with two short ngspice sweeps on the extracted cells. Its rows are entered here as the issue that covers each is taken up. DR-28 was found by placing built cells side by side.
+After the first cells one reviewer read the plan with the next three pieces of work (the sum and carry gates, characterisation and the adder macro), by reading and with two short ngspice sweeps on the extracted cells. Its rows are entered here as the issue that covers each is taken up. DR-28 was found by placing built cells side by side, and DR-29 to DR-31 while drawing the sum and carry gates.
 
 .. list-table::
    :header-rows: 1
@@ -181,12 +181,36 @@ After the first cells one reviewer read the plan with the next three pieces of w
      - Fix, or the reason for none
      - Test or run that covers it
      - Status
+   * - DR-27
+     - A carry-chain bench driven from an MCML buffer times five gates from neutral, not four, and a TAIL buffer driving four tails gives a sharper edge than the adder's, which drives twelve. Its time is then not the adder's.
+     - low
+     - The carry4 bench takes its carry in at full rail from two sg13g2_inv_1, as egstm_add4 will take CI, and its sg13g2_buf_8 drives the tails of all twelve gates of the adder (four carry, four propagate and four sum gates). The sum gates load the carry nets as in the adder, and the bench also times S3, which is not in the chain.
+     - carry4 bench (benches/carry4.sp) on the extracted cells at tt and ss, recorded in the cells document; tests/carry4_hand.test compares carry4_ps and the swing with a second simulation at tt
+     - covered. carry4_ps is a recorded figure, not a locked row.
    * - DR-28
      - Two built egstm_mbuf_1 side by side fail the kit's DRC. The loads' implants and EXTBlock stop 0.01 um inside the cell edge, so two cells leave a 0.02 um gap against EXTB.b (0.31 um), and a mirrored cell on the left of a plain one brings the Metal2 landings of YN to 0.18 um apart (M2.b). The first run of egstm_mabut found one more case: the Via1 from Metal2 onto the VDD rail came 0.01 um from the top edge, so a flipped row above broke V1.b and M2.b. The plan judged MCML abutment only with the macro, so every macro row would have failed DRC.
      - high
      - Edge rules in spec/template.tcl: rails, taps, wells, implant bands and the pulse track reach the side edges, everything else keeps half of its spacing rule from every edge. The loads sit in one pSD, nSD and EXTBlock band across the cell. egstm_mbuf_1 was re-drawn to the rules in the same 8 sites. egstm_mabut, built by magic/array.tcl, holds every pair and flip of the MCML cells and each between kit cells.
      - egstm_mabut drc and lvs in every sign-off run; the fault mbuf_edge_metal2 (the YN landing one 0.005 um step inside the Metal2 rule) must fail egstm_mabut's drc
-     - fixed for egstm_mbuf_1; later MCML cells join egstm_mabut
+     - fixed for egstm_mbuf_1, egstm_mxor2_1 and egstm_mmaj3_1, which join egstm_mabut through MCML_CELLS
+   * - DR-29
+     - Found while drawing. A gate contact above a 0.96 um device reaches y 1.83, inside the lower load's salicide window (Sal.d and Sal.e keep gate poly and contacts 0.20 um from the SalBlock, which starts at y 1.85). Raising the loads instead brings the upper load's SalBlock within 0.20 um of the n tap that the flipped row above places at y 3.63. The first carry gate did that with its own tap cut under the load, and passed DRC alone but failed it in egstm_mabut.
+     - high
+     - The sum and carry gates use 0.8 um devices, whose gate contacts end at y 1.65, with the tails re-sized to hold the ss swing. The loads stay at y 2.30 and 2.98 as in egstm_mbuf_1 and the n tap is whole.
+     - egstm_mabut drc in every sign-off run
+     - fixed
+   * - DR-30
+     - Found while drawing. Magic's GDS reader merges Via1 cuts 0.22 um apart. Two mirrored cells with a Via1 at the template's 0.11 um edge keep then read back as one net in egstm_mabut's LVS, although the kit's DRC passes.
+     - medium
+     - Via1 keeps 0.12 um from every cell edge (spec/template.tcl).
+     - egstm_mabut lvs in every sign-off run
+     - fixed
+   * - DR-31
+     - Found while drawing. egstm_mbuf_1's A and AN pins spanned y 1.39 to 1.61 um, so a router's Via1 on them would overlap the Metal2 pulse track or come 0.04 um from it (M2.b 0.21 um). The template check held pins only to the x grid.
+     - medium
+     - The template check requires every MCML signal pin to hold a landing square 0.21 um clear of the track, and egstm_mbuf_1's A and AN pins now run up to y 1.95 um.
+     - template check cases pin-below-track-at-limit, pin-above-track-5nm-near, pin-over-track and their neighbours in tests/template.test
+     - fixed
 
 Second reading
 --------------

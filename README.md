@@ -16,6 +16,8 @@ for the 1.2 V sg13_lv devices.
 | egstm_pgen_1 | row cell (CoreSite) | pulse on either edge of A, the input-transition pulse generator |
 | egstm_sa_1 | row cell (CoreSite) | sense-amplifier flip-flop, Q takes the differential D on CLK rising and holds it |
 | egstm_mbuf_1 | MCML block, row height | differential buffer with a pulsed tail |
+| egstm_mxor2_1 | MCML block, row height | exclusive OR, the sum gate |
+| egstm_mmaj3_1 | MCML block, row height | majority of three, the carry gate |
 
 The other cells of the plan are listed in signoff/pending until they are built.
 doc/cells.rst gives the cells' measured figures, doc/areas.rst their areas
