@@ -22,6 +22,20 @@ The outline is the LEF SIZE. The sign-off figure is signoff's lvs figure CELL.ar
      - 18.96
      - sg13g2_buf_1
      - 7.26
+   * - egstm_mxor2_1
+     - 9
+     - 11
+     - 19.96
+     - 25.29
+     - sg13g2_xor2_1
+     - 14.52
+   * - egstm_mmaj3_1
+     - 11
+     - 12
+     - 21.77
+     - 27.39
+     - sg13g2_and2_1 and sg13g2_a21o_1
+     - 21.77
    * - egstm_pgen_1
      - 10
      - 15
@@ -37,9 +51,11 @@ The outline is the LEF SIZE. The sign-off figure is signoff's lvs figure CELL.ar
      - sg13g2_dfrbpq_1
      - 48.99
 
-The measured columns come from the sign-off run of this commit (``make check``, ``signoff run signoff/egstm.toml``, figures egstm_mbuf_1.area_um2, egstm_pgen_1.area_um2 and egstm_sa_1.area_um2 of its report.json).
+The measured columns come from the sign-off run of this commit (``make check``, ``signoff run signoff/egstm.toml``, figures CELL.area_um2 of its report.json for each cell).
 
 egstm_mbuf_1 was re-drawn to the MCML edge rules (design review DR-28) in the same 8 sites, and its area_um2 is unchanged.
+
+egstm_mxor2_1 and egstm_mmaj3_1 miss their targets of 9 and 11 sites by two and one. Each needs two diffusion strips, because the device graph of the tree has four nets with an odd number of device ends, and the internal nets between strips run under them, where the row has room for one Metal1 lane and two Metal2 lanes below the pulse track. Only a few columns (the outputs, and the tail node in the sum gate) rise between the gate contacts, which are moved aside for them, and those contacts above the strip must stay 0.20 um below the lower load's salicide block (design review DR-29). That limit also caps the devices at 0.8 um in the sum gate and 0.72 um in the carry gate, where the diffusion is raised to make room for the Metal1 lane. The first drawings with 0.96 um devices took 13 sites each. egstm_mxor2_1 is 1.4 times the kit's xor2_1, and egstm_mmaj3_1 takes the same area as the sg13g2_and2_1 and sg13g2_a21o_1 that make a static carry.
 
 egstm_pgen_1 misses its 10-site target. Its 16 devices fit only one tier of NMOS between the tap and the well, the w 0.6 um PMOS of the output stage can share no contact with its narrower neighbours, and the kit generator's gate landing spans the whole channel length, so each chain drain must run outside its contact. It is still smaller than the kit's xor2_1 and dlygate4sd3_1, the pair it replaces.
 
@@ -48,7 +64,7 @@ egstm_sa_1 meets its 20-site target and takes three quarters of the kit's sg13g2
 Kit cells
 ---------
 
-The kit's outlines are computed from the SIZE statement of each macro in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, as width times height. sg13g2_and2_1 and sg13g2_a21o_1 are listed because they are the partners of egstm_mmaj3_1, which joins the table above when it is built.
+The kit's outlines are computed from the SIZE statement of each macro in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, as width times height. sg13g2_and2_1 and sg13g2_a21o_1 together stand beside egstm_mmaj3_1, as the carry of a static ripple adder.
 
 .. list-table::
    :header-rows: 1

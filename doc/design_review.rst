@@ -20,13 +20,13 @@ DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice 
      - high
      - Td is taken from an ss transient of the real carry chain with three pair-gate loads, with a margin of at least 1.15 (about 760 ps at ss). W is widened to Td plus hold and the budget table is updated.
      - sense bench swing_mv at ss on the extracted egstm_add4_top (sense_swing), and a wake_ps figure for egstm_mmaj3_1 with three pair-gate loads at ss
-     - open, cell not built
+     - open. The mmaj3_1 bench gives wake_ps with a carry net's load (189 ps at ss), and the carry4 bench times the four extracted carry gates (the fourth carry at 240 mV 350 ps after TAIL at ss, S3 at 358 ps). The sense bench and Td wait for egstm_add4_top.
    * - DR-2
      - At ss a top pair driven with about 300 mV does not steer the whole tail, so the swing decays along the carry chain (297, 281, 273 and 269 mV with 0.5 um pairs, down to 207 mV and S3 at 190 mV with a weaker tail). A single-cell bench with full-rail inputs still shows 300 mV.
      - medium
      - MCML benches drive top inputs at MCML levels from a copy of the cell, and logic-check levels for top inputs are MCML levels. The mmaj3_1 bench runs two cells in cascade at ss. Top pairs are sized to steer fully from 300 mV at ss.
      - mbuf_1 bench (benches/mbuf_1.sp) at ss with its input from a copy of the cell, locked rows mbuf_1_swing and mbuf_1_rate. mmaj3_1 bench with two cells in cascade (mmaj3_1_swing).
-     - covered for egstm_mbuf_1. The mmaj3_1 cascade is open, cell not built.
+     - covered. The mmaj3_1 bench judges the second of two extracted carry gates in cascade at tt and ss (361 mV at ss), and the mxor2_1 bench drives both inputs from copies of the cell.
    * - DR-3
      - A Verilog model written from Liberty cannot pulse, because the only function that matches the pulse generator's settled output is 0. The latches in egstm_add4_top's structural Verilog then never see CLK rise, and the logic check fails on A=0001.
      - medium
@@ -62,7 +62,7 @@ DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice 
      - high
      - Every tail is sized on its own stack for 330 mV at ss with TAIL at VDD. The bias cell is a replica loop whose output can reach VDD, and benches record the swing at its output once it exists.
      - swing_mv of every MCML bench at ss, starting with mbuf_1 (mbuf_1_swing)
-     - open, the other MCML cells and the bias cell not built
+     - met for egstm_mbuf_1, egstm_mxor2_1 and egstm_mmaj3_1 (375, 368 and 361 mV at ss after extraction). Open for the other MCML cells and the bias cell.
    * - DR-9
      - The pulse path was budgeted at 160 ps at ss, but the kit's Liberty gives 390 to 720 ps for the pulse generator's logic, the OR tree and the TAIL buffer. The sense clock then falls 2.0 to 2.25 ns after the edge and the five sense amplifiers precharge in the next bit. A repeated bit then costs 10 to 15% of a transition bit against the 10% row.
      - high
@@ -74,7 +74,7 @@ DR-1 to DR-4 come from the first review. Its figures were taken from an ngspice 
      - medium
      - Loads of about 9 kohm (2.6 um body, 8.8 kohm at tt and 8.6 kohm at ss in ngspice) lie flat above the NMOS network and never set the width. Tails are raised about 2.3 times. The architecture's Budgets section gives an area target for every cell.
      - the Cell areas table, from lvs's CELL.area_um2 beside the kit's cells, for every MCML cell
-     - open. egstm_mbuf_1 and egstm_pgen_1 are entered with their measured figures pending, the other cells are not built.
+     - open. egstm_mbuf_1, egstm_mxor2_1 and egstm_mmaj3_1 are in the table with their measured areas. The sum and carry gates miss their targets (11 and 12 sites against 9 and 11), because the stacks, not the loads, set their width (DR-29). The other MCML cells are not built.
    * - DR-11
      - "Td is 70% of W" gives Td = 700 ps at ss with W = 1000 ps, only 1.06 times the 659 ps evaluation instead of 1.15 times, and extraction adds about 13% for each fF on the carry nodes.
      - medium
@@ -138,13 +138,13 @@ Drawing egstm_pgen_1 and egstm_mbuf_1 changed the plan in five places: the pulse
      - medium
      - Levels are set per pin. Lower inputs that are full rail in the adder get full-rail levels, top inputs MCML levels, and the sum gate's lower input (P) MCML levels at each corner's own swing, or its tt case moves to the mxor2_1 bench.
      - logic check of the extracted mxor2_1 and mmaj3_1 at tt and ss
-     - open, cells not built
+     - covered. egstm_mmaj3_1 takes A and B at full rail and C at MCML levels. egstm_mxor2_1 takes B at MCML levels, and its A at full rail, because at tt a 300 mV A and B leave the high output about 330 mV down, while P swings about 750 mV there. Its case with both inputs at MCML levels is covered by the mxor2_1 bench at tt and ss, as signoff/egstm.toml says. Both pass logic at tt and ss.
    * - DR-19
      - A stack sized to exactly 330 mV at ss steers 94% of its tail from a 300 mV input, so its 0 sits about 309 mV below VDD on the schematic and about 299 mV after a 3% extraction loss, against the check's 300 mV.
      - medium
      - The worst path of every stack is sized for at least 350 mV at ss on the schematic. egstm_mbuf_1 already gives 375 mV at ss after extraction.
      - logic check at ss on each extracted MCML cell
-     - met for egstm_mbuf_1, open for the other cells
+     - met for egstm_mbuf_1, egstm_mxor2_1 (364 mV at ss on the schematic with 300 mV on both inputs) and egstm_mmaj3_1 (356 mV through its four-device path with a 300 mV carry). Open for the cells not built.
    * - DR-20
      - The kit's OpenROAD platform puts vertical Metal2 tracks at an x pitch of 0.42 um, so a pin on the 0.48 um grid lies on a track in only one placement phase out of seven, and the router must jog off-track elsewhere.
      - medium
@@ -196,7 +196,7 @@ After the first cells one reviewer read the plan with the next three pieces of w
    * - DR-29
      - Found while drawing. A gate contact above a 0.96 um device reaches y 1.83, inside the lower load's salicide window (Sal.d and Sal.e keep gate poly and contacts 0.20 um from the SalBlock, which starts at y 1.85). Raising the loads instead brings the upper load's SalBlock within 0.20 um of the n tap that the flipped row above places at y 3.63. The first carry gate did that with its own tap cut under the load, and passed DRC alone but failed it in egstm_mabut.
      - high
-     - The sum and carry gates use 0.8 um devices, whose gate contacts end at y 1.65, with the tails re-sized to hold the ss swing. The loads stay at y 2.30 and 2.98 as in egstm_mbuf_1 and the n tap is whole.
+     - The sum gate uses 0.8 um devices and the carry gate 0.72 um devices, whose diffusion is raised to leave room for a Metal1 lane under it. Both keep their gate contacts at or below y 1.65. The tails were re-sized and the carry gate's loads lengthened to l 2.9 um to hold the ss swing. The loads stay at y 2.30 and 2.98 as in egstm_mbuf_1 and the n tap is whole.
      - egstm_mabut drc in every sign-off run
      - fixed
    * - DR-30
