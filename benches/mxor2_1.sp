@@ -47,20 +47,26 @@ compose bbit values 0 0 1 1 0 1 1 0 0 1 0 0 1 1 1 0
 let ybit = abit + bbit - 2*abit*bbit
 set tbit = 3e-9
 
-* pulsed run: the tail wakes once a bit with the inputs settled
+* pulsed run: the tail wakes once a bit with the inputs settled. Each
+* wake is timed from 0.7 ns into its bit, 0.1 ns before TAIL rises, when
+* the last bit's output has long recovered.
 tran 2p 48n
 let half_vec = v(vdd)[0]/2
 set half = "$&half_vec"
 let wake = 0
-let swing = 1
+let swing = 10
 let supply = 0
 let k = 0
 repeat 16
   let sign = 2*ybit[k] - 1
   let start = k*$tbit
   let settled = start + 2.7e-9
-  let target = sign*0.24
-  meas tran wake_k trig v(tail) val=$half rise=1 td=$&start targ v(out) val=$&target cross=1 td=$&start
+  let from = start + 0.7e-9
+  if sign gt 0
+    meas tran wake_k trig v(tail) val=$half rise=1 td=$&from targ v(out) val=0.24 rise=1 td=$&from
+  else
+    meas tran wake_k trig v(tail) val=$half rise=1 td=$&from targ v(out) val=-0.24 fall=1 td=$&from
+  end
   meas tran out_k find v(out) at=$&settled
   meas tran supply_k find i(vddut) at=$&settled
   if wake_k gt wake
