@@ -115,7 +115,7 @@ Measured by the mxor2_1 bench on the netlist that ``signoff extract`` writes (``
 egstm_mmaj3_1
 -------------
 
-The carry gate, Y = MAJ(A, B, C). The tail (0.72/0.15 um) feeds the A pair. On each side a B pair either settles the output at once (A and B equal) or hands the current to one shared node NX (A and B unequal), and the C pair above NX decides. The carry C is therefore on top, where a low-swing input steers best, and the operands are lower inputs that act as switches. Every pair device is 0.72/0.13 um. The diffusion sits 0.08 um higher than in the sum gate, which leaves room for a Metal1 lane under the contacts, and its top stays at the height that keeps the gate contacts clear of the lower load's salicide block. The path through NX stacks four devices, so it carries less current than the direct paths (40 against 50 uA at ss on the schematic, with the operands at full rail and a 300 mV carry), and that path sets the swing. To make up for the narrow switches the loads are 0.3 um longer than the other cells' (w 0.5 um, l 2.9 um, about 9.7 kohm), and the tail is short (l 0.15 um) because the three switches above it already limit the current. The low output then sits 356 mV below VDD at ss and 622 mV at tt, and the high output sags by 27 and 86 mV.
+The carry gate, Y = MAJ(A, B, C). The tail (0.72/0.15 um) feeds the A pair. On each side a B pair either settles the output at once (A and B equal) or hands the current to one shared node NX (A and B unequal), and the C pair above NX decides. The carry C is therefore on top, where a low-swing input steers best, and the operands are lower inputs that act as switches. Every pair device is 0.72/0.13 um. Its diffusion starts 0.08 um higher than the sum gate's, which leaves room for a Metal1 lane under the contacts, and its top stays at the height that keeps the gate contacts clear of the lower load's salicide block. The path through NX stacks four devices, so it carries less current than the direct paths (40 against 50 uA at ss on the schematic, with the operands at full rail and a 300 mV carry), and that path sets the swing. To make up for the narrow switches the loads are 0.3 um longer than the other cells' (w 0.5 um, l 2.9 um, about 9.7 kohm), and the tail is short (l 0.15 um) because the three switches above it already limit the current. The low output then sits 356 mV below VDD at ss and 622 mV at tt, and the high output sags by 27 and 86 mV.
 
 .. list-table::
    :header-rows: 1

@@ -37,6 +37,26 @@ namespace eval egstm {
         rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
 
+    # Via1 with the kit's least landings, each v (long side vertical) or h
+    proc via1_least {x y metal1 metal2} {
+        foreach {layer shape short} [list metal1 $metal1 0.105 metal2 $metal2 0.1] {
+            lassign [dict get [list v [list $short 0.145] h [list 0.145 $short]] $shape] dx dy
+            rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+
+    # Gate contact on a pad just above an MCML strip, whose diffusion ends
+    # at y 1.28 so that the pad stays 0.20 um below the lower load's
+    # salicide block. The pad may sit off its gate; the poly then runs over
+    # to take in the gate. The Metal1 is only as wide as the contact, so a
+    # column 0.34 um away can rise past it.
+    proc gate_contact {gate half_length pad} {
+        rect poly [expr {min($pad - 0.15, $gate - $half_length)}] 1.35  [expr {max($pad + 0.15, $gate + $half_length)}] 1.65
+        rect polycont [expr {$pad - 0.08}] 1.42 [expr {$pad + 0.08}] 1.58
+        rect metal1 [expr {$pad - 0.08}] 1.37 [expr {$pad + 0.08}] 1.63
+    }
+
     # Poly contact with its Metal1 landing
     proc polycont {x y} {
         rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]

@@ -1,27 +1,5 @@
 # egstm_mmaj3_1 layout
 
-namespace eval egstm {
-
-    # Gate contact just above the diffusion, pad centred at x. The poly
-    # widens to take in the gate where the pad sits off to one side, and the
-    # Metal1 is only as wide as the contact, so a column 0.34 um away can
-    # rise past it.
-    proc mmaj3_gate_contact {gate x} {
-        rect poly [expr {min($x - 0.15, $gate - 0.065)}] 1.35 [expr {max($x + 0.15, $gate + 0.065)}] 1.65
-        rect polycont [expr {$x - 0.08}] 1.42 [expr {$x + 0.08}] 1.58
-        rect metal1 [expr {$x - 0.08}] 1.37 [expr {$x + 0.08}] 1.63
-    }
-
-    # Via1 with Metal1 and Metal2 landings given as half sizes {dx dy}
-    proc mmaj3_via {x y m1 m2} {
-        lassign $m1 m1x m1y
-        lassign $m2 m2x m2y
-        rect metal1 [expr {$x - $m1x}] [expr {$y - $m1y}] [expr {$x + $m1x}] [expr {$y + $m1y}]
-        rect metal2 [expr {$x - $m2x}] [expr {$y - $m2y}] [expr {$x + $m2x}] [expr {$y + $m2y}]
-        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
 proc egstm::draw_egstm_mmaj3_1 {} {
     set width [egstm::frame 12]
     egstm::cell_class egstm_mmaj3_1 BLOCK
@@ -61,7 +39,7 @@ proc egstm::draw_egstm_mmaj3_1 {} {
         dict set contact $name [expr {$left + 0.255 + $shift}]
     }
     dict for {name x} $contact {
-        egstm::mmaj3_gate_contact [dict get $gates $name] $x
+        egstm::gate_contact [dict get $gates $name] 0.065 $x
     }
 
     # Loads, stacked with their left heads over the YN column
@@ -89,7 +67,7 @@ proc egstm::draw_egstm_mmaj3_1 {} {
     # NX on the upper Metal2 lane. Each column grows up to 0.18 um under
     # the gate contacts for the area that Metal1 needs (M1.d).
     foreach x [list $nx1 $nx2] {
-        egstm::mmaj3_via $x 0.85 {0.145 0.105} {0.145 0.10}
+        egstm::via1_least $x 0.85 h h
         egstm::rect metal1 [expr {$x - 0.13}] 0.85 [expr {$x + 0.13}] 1.19
     }
     egstm::rect metal2 [expr {$nx1 - 0.145}] 0.75 [expr {$nx2 + 0.145}] 0.95
@@ -97,14 +75,14 @@ proc egstm::draw_egstm_mmaj3_1 {} {
     # TAILN on the lower Metal2 lane, which passes under the NX vias
     foreach x [list $tailn $tailn2] {
         egstm::rect metal1 [expr {$x - 0.13}] 0.40 [expr {$x + 0.13}] 0.85
-        egstm::mmaj3_via $x 0.505 {0.145 0.105} {0.145 0.10}
+        egstm::via1_least $x 0.505 h h
     }
     egstm::rect metal2 [expr {$tailn - 0.145}] 0.34 [expr {$tailn2 + 0.145}] 0.54
 
     # Tail gate down into the pulse track
     set x [dict get $contact TAIL]
     egstm::rect metal1 [expr {$x - 0.105}] 1.215 [expr {$x + 0.105}] 1.66
-    egstm::mmaj3_via $x 1.45 {0.105 0.145} {0.145 0.10}
+    egstm::via1_least $x 1.45 v h
     egstm::track $width 9
 
     # YN rises into the lower load
@@ -126,7 +104,7 @@ proc egstm::draw_egstm_mmaj3_1 {} {
     set b2 [dict get $contact B2]
     foreach x [list $b1 $b2] {
         egstm::rect metal1 [expr {$x - 0.105}] 1.37 [expr {$x + 0.105}] 1.815
-        egstm::mmaj3_via $x 1.67 {0.105 0.145} {0.145 0.10}
+        egstm::via1_least $x 1.67 v h
     }
     egstm::rect metal2 [expr {$b1 - 0.145}] 1.57 [expr {$b2 + 0.145}] 1.77
 
@@ -137,8 +115,8 @@ proc egstm::draw_egstm_mmaj3_1 {} {
         egstm::rect metal1 [expr {$x - 0.08}] 1.37 [expr {$x + 0.08}] 2.08
     }
     egstm::rect metal1 [expr {$bn1 - 0.08}] 1.935 2.985 2.225
-    egstm::mmaj3_via 2.88 2.08 {0.105 0.145} {0.145 0.10}
-    egstm::mmaj3_via $bn2 2.08 {0.105 0.145} {0.145 0.10}
+    egstm::via1_least 2.88 2.08 v h
+    egstm::via1_least $bn2 2.08 v h
     egstm::rect metal2 2.735 1.98 [expr {$bn2 + 0.145}] 2.18
 
     # Input pins, each carried up to a square on the pin grid

@@ -1,30 +1,5 @@
 # egstm_mxor2_1 layout
 
-namespace eval egstm {
-
-    # Gate contact on a pad just above the strip. The pad may sit off its
-    # gate, and the poly then runs over to cover the whole gate.
-    proc mxor2_gate_contact {gate half_length pad} {
-        rect poly [expr {min($pad - 0.15, $gate - $half_length)}] 1.35 \
-            [expr {max($pad + 0.15, $gate + $half_length)}] 1.65
-        rect polycont [expr {$pad - 0.08}] 1.42 [expr {$pad + 0.08}] 1.58
-        rect metal1 [expr {$pad - 0.08}] 1.37 [expr {$pad + 0.08}] 1.63
-    }
-
-    # Via1 with the least landings; v puts a landing's long side vertical,
-    # h horizontal
-    proc mxor2_via {x y metal1 metal2} {
-        foreach {layer shape short} [list metal1 $metal1 0.105 metal2 $metal2 0.1] {
-            if {$shape eq "v"} {
-                rect $layer [expr {$x - $short}] [expr {$y - 0.145}] [expr {$x + $short}] [expr {$y + 0.145}]
-            } else {
-                rect $layer [expr {$x - 0.145}] [expr {$y - $short}] [expr {$x + 0.145}] [expr {$y + $short}]
-            }
-        }
-        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
 proc egstm::draw_egstm_mxor2_1 {} {
     set width [egstm::frame 11]
     egstm::cell_class egstm_mxor2_1 BLOCK
@@ -62,7 +37,7 @@ proc egstm::draw_egstm_mxor2_1 {} {
             AN [expr {$tailn_b + 0.255}] 0.065 3.595 \
             BN2 [expr {$nan_b + 0.255}] 0.065 4.105 \
             B2 [expr {$y + 0.255}] 0.065 4.82] {
-        egstm::mxor2_gate_contact $gate $half $pad
+        egstm::gate_contact $gate $half $pad
         set contact($name) $pad
     }
 
@@ -77,14 +52,14 @@ proc egstm::draw_egstm_mxor2_1 {} {
 
     # NAN on the Metal2 lane over the columns
     set lane 0.85
-    egstm::mxor2_via $nan_a $lane v h
-    egstm::mxor2_via $nan_b $lane v h
+    egstm::via1_least $nan_a $lane v h
+    egstm::via1_least $nan_b $lane v h
     egstm::wire metal2 0.2 $nan_a $lane $nan_b $lane
 
     # NA on the bottom lane, its ends outside the NAN lane
     set bottom_lane 0.215
     foreach x [list $na_a $na_b] {
-        egstm::mxor2_via $x $lane v h
+        egstm::via1_least $x $lane v h
         egstm::rect metal2 [expr {$x - 0.1}] [expr {$bottom_lane - 0.1}] [expr {$x + 0.1}] [expr {$lane + 0.1}]
     }
     egstm::wire metal2 0.2 $na_a $bottom_lane $na_b $bottom_lane
@@ -92,7 +67,7 @@ proc egstm::draw_egstm_mxor2_1 {} {
     # Tail gate down to the pulse track. The via sits above the VSS column
     # top by the Metal1 spacing, so its Metal2 stands 0.04 um over the track.
     set tail_via 2.85
-    egstm::mxor2_via $tail_via 1.30 h h
+    egstm::via1_least $tail_via 1.30 h h
     egstm::track $width 7
 
     # Risers. Each column steps sideways on its contact to clear the pads.
@@ -111,7 +86,7 @@ proc egstm::draw_egstm_mxor2_1 {} {
     # TAILN
     foreach x [list $tailn_a_rise $tailn_b_rise] via [list $tailn_a_rise 3.23] {
         egstm::rect metal1 [expr {$x - 0.08}] 0.75 [expr {$x + 0.08}] $tailn_lane
-        egstm::mxor2_via $via $tailn_lane v h
+        egstm::via1_least $via $tailn_lane v h
     }
     egstm::wire metal2 0.2 $tailn_a_rise $tailn_lane 3.23 $tailn_lane
 
@@ -119,8 +94,8 @@ proc egstm::draw_egstm_mxor2_1 {} {
     set b_left 2.40
     set b_right 4.845
     egstm::rect metal1 [expr {$contact(B1) - 0.08}] 1.37 [expr {$b_left + 0.105}] 1.63
-    egstm::mxor2_via $b_left $b_lane v h
-    egstm::mxor2_via $b_right $b_lane v h
+    egstm::via1_least $b_left $b_lane v h
+    egstm::via1_least $b_right $b_lane v h
     egstm::wire metal2 0.2 $b_left $b_lane $b_right $b_lane
 
     # BN, with a third via that holds the pin
@@ -128,10 +103,10 @@ proc egstm::draw_egstm_mxor2_1 {} {
     set bn_right $contact(BN2)
     egstm::rect metal1 [expr {$contact(BN1) - 0.08}] 1.37 [expr {$contact(BN1) + 0.08}] $bn_lane
     egstm::rect metal1 [expr {$bn_right - 0.08}] 1.37 [expr {$bn_right + 0.08}] $bn_lane
-    egstm::mxor2_via $bn_left $bn_lane v h
-    egstm::mxor2_via $bn_right $bn_lane v h
+    egstm::via1_least $bn_left $bn_lane v h
+    egstm::via1_least $bn_right $bn_lane v h
     egstm::rect metal1 2.70 1.90 2.985 2.265
-    egstm::mxor2_via 2.88 $bn_lane v h
+    egstm::via1_least 2.88 $bn_lane v h
     egstm::wire metal2 0.2 $bn_left $bn_lane $bn_right $bn_lane
 
     # Loads stacked with their heads lined up: YN and Y on the left, VDD on
