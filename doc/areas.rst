@@ -55,7 +55,7 @@ The measured columns come from the sign-off run of this commit (``make check``, 
 
 egstm_mbuf_1 was re-drawn to the MCML edge rules (design review DR-28) in the same 8 sites, and its area_um2 is unchanged.
 
-egstm_mxor2_1 and egstm_mmaj3_1 miss their targets of 9 and 11 sites by two and one. Each needs two diffusion strips, because the device graph of the tree has four nets with an odd number of device ends, and the internal nets between strips run under them, where the row has room for one Metal1 lane and two Metal2 lanes below the pulse track. Only a few columns (the outputs, and the tail node in the sum gate) rise between the gate contacts, which are moved aside for them, and those contacts above the strip must stay 0.20 um below the lower load's salicide block (design review DR-29). That limit also caps the devices at 0.8 um in the sum gate and 0.72 um in the carry gate, where the diffusion is raised to make room for the Metal1 lane. The first drawings with 0.96 um devices took 13 sites each. egstm_mxor2_1 is 1.4 times the kit's xor2_1, and egstm_mmaj3_1 takes the same area as the sg13g2_and2_1 and sg13g2_a21o_1 that make a static carry.
+egstm_mxor2_1 and egstm_mmaj3_1 miss their targets of 9 and 11 sites by two and one. Each needs two diffusion strips, because the device graph of the tree has four nets with an odd number of device ends, and the internal nets between strips run under them, where the row has room for one Metal1 lane and two Metal2 lanes below the pulse track. Only a few columns (the outputs, and the tail node in the sum gate) rise between the gate contacts, which are moved aside for them, and those contacts above the strip must stay 0.20 um below the lower load's salicide block (design review DR-29). That limit also caps the devices at 0.8 um in the sum gate and 0.72 um in the carry gate, where the diffusion is raised to make room for the Metal1 lane. The first drawings with 0.96 um devices took 13 sites each. In 10 sites the nine contact columns of the sum gate would take 4.76 of the 4.80 um, and an attempt at it found no strip order in which every pin keeps a landing square, though it did not show that none exists. egstm_mxor2_1 is 1.4 times the kit's xor2_1, and egstm_mmaj3_1 takes the same area as the sg13g2_and2_1 and sg13g2_a21o_1 that make a static carry.
 
 egstm_pgen_1 misses its 10-site target. Its 16 devices fit only one tier of NMOS between the tap and the well, the w 0.6 um PMOS of the output stage can share no contact with its narrower neighbours, and the kit generator's gate landing spans the whole channel length, so each chain drain must run outside its contact. It is still smaller than the kit's xor2_1 and dlygate4sd3_1, the pair it replaces.
 
