@@ -93,12 +93,20 @@ proc benchProcs::signoffSim {root name {corner tt}} {
     return $runs($name,$corner)
 }
 
-# Runs deck lines in folder with the kit's tt models, one thread, after
-# the title line. Returns ngspice's output; an error or failed measure fails.
-proc benchProcs::runDeck {folder lines {header {}}} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+# Runs deck lines in a fresh folder with the kit's tt models and cells,
+# one thread, with header after the title line and files (name text ...)
+# beside the deck. Returns ngspice's output. An output line that matches
+# fatal (by default an error or a failed measure) fails the run.
+proc benchProcs::runDeck {folder lines {header {}} {files {}} {fatal {(error|failed)}}} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set models [file join $kit libs.tech ngspice]
     file delete -force $folder
     file mkdir $folder
+    foreach {name text} $files {
+        set channel [open [file join $folder $name] w]
+        puts $channel $text
+        close $channel
+    }
 
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
@@ -107,12 +115,13 @@ proc benchProcs::runDeck {folder lines {header {}}} {
     }
     close $channel
 
-    set kit [list \
+    set common [list \
         ".lib [file join $models models cornerMOSlv.lib] mos_tt" \
         ".lib [file join $models models cornerRES.lib] res_typ" \
+        ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
         ".temp 25" ".option seed=1" ".param vdd=1.2"]
     set channel [open [file join $folder run.sp] w]
-    puts $channel [join [concat [lrange $lines 0 0] $kit $header [lrange $lines 1 end]] \n]
+    puts $channel [join [concat [lrange $lines 0 0] $common $header [lrange $lines 1 end]] \n]
     close $channel
 
     set here [pwd]
@@ -122,7 +131,7 @@ proc benchProcs::runDeck {folder lines {header {}}} {
     } finally {
         cd $here
     }
-    if {$status || [regexp -nocase -line {^.*(error|failed).*$} $log line]} {
+    if {$status || [regexp -nocase -line "^.*$fatal.*\$" $log line]} {
         error "deck in $folder failed: [expr {$status ? $log : $line}]"
     }
     return $log

@@ -36,7 +36,7 @@ namespace eval carry4_hand {
         if {[info exists second]} {
             return $second
         }
-        set includes [list ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"]
+        set includes {}
         foreach cell {egstm_mmaj3_1 egstm_mxor2_1 egstm_sa_1} {
             lappend includes ".include [file join $root cells $cell $cell.spice]"
         }

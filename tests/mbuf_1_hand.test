@@ -8,7 +8,6 @@ source [file join [file dirname [file normalize [info script]]] bench_procs.tcl]
 namespace eval mbuf_1_hand {
     namespace import ::benchProcs::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable pdk $::env(PDK_ROOT)
 
     # W and L of the first device in the schematic whose line matches pattern
     proc size {pattern} {
@@ -38,37 +37,13 @@ namespace eval mbuf_1_hand {
     # device with their gates at vdd, so the cell netlist and bench are not used.
     proc half_cell_ua {} {
         variable root
-        variable pdk
         lassign [size {^X\S+\s+\S+\s+TAIL\s}] tail_w tail_l
         lassign [size {^X\S+\s+\S+\s+A\s}] pair_w pair_l
-        set models [file join $pdk ihp-sg13g2 libs.tech ngspice]
-        set folder [file join $root build tests mbuf_1_hand]
-        file mkdir $folder
-
-        set channel [open [file join $folder .spiceinit] w]
-        foreach osdi {psp103 psp103_nqs r3_cmc mosvar} {
-            puts $channel "osdi '[file join $models osdi $osdi.osdi]'"
-        }
-        close $channel
-
-        set channel [open [file join $folder half.sp] w]
-        puts $channel "* mbuf_1 half cell"
-        puts $channel ".lib [file join $models models cornerMOSlv.lib] mos_tt"
-        puts $channel ".temp 25"
-        puts $channel "vdd vdd 0 1.2"
-        puts $channel "rload vdd drain [load_ohm]"
-        puts $channel "xpair drain vdd tail 0 sg13_lv_nmos w=$pair_w l=$pair_l ng=1"
-        puts $channel "xtail tail vdd 0 0 sg13_lv_nmos w=$tail_w l=$tail_l ng=1"
-        puts $channel ".control\nop\nprint -i(vdd)\n.endc\n.end"
-        close $channel
-
-        set here [pwd]
-        cd $folder
-        try {
-            set log [exec ngspice -b half.sp 2>@1]
-        } finally {
-            cd $here
-        }
+        set deck [list "* mbuf_1 half cell" "vdd vdd 0 1.2" "rload vdd drain [load_ohm]" \
+            "xpair drain vdd tail 0 sg13_lv_nmos w=$pair_w l=$pair_l ng=1" \
+            "xtail tail vdd 0 0 sg13_lv_nmos w=$tail_w l=$tail_l ng=1" \
+            .control op "print -i(vdd)" .endc .end]
+        set log [runDeck [file join $root build tests mbuf_1_hand] $deck]
         if {![regexp {\-i\(vdd\) = ([-+0-9.eE]+)} $log -> amps]} {
             error "half cell gave no current:\n$log"
         }

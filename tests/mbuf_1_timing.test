@@ -8,7 +8,6 @@ source [file join [file dirname [file normalize [info script]]] bench_procs.tcl]
 namespace eval mbuf_1_timing {
     namespace import ::benchProcs::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable pdk $::env(PDK_ROOT)
     variable vdd 1.2
     variable threshold 0.24
 
@@ -46,50 +45,19 @@ namespace eval mbuf_1_timing {
     # schematic's sizes as parameters, in its own folder under build/tests.
     proc simulate {case parameters} {
         variable root
-        variable pdk
-        variable vdd
-        set models [file join $pdk ihp-sg13g2 libs.tech ngspice]
-        set folder [file join $root build tests mbuf_1_timing $case]
-        file delete -force $folder
-        file mkdir $folder
-
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1"
-        foreach osdi {psp103 psp103_nqs r3_cmc mosvar} {
-            puts $channel "osdi '[file join $models osdi $osdi.osdi]'"
-        }
-        close $channel
-
-        set channel [open [file join $root tests cases second $case.sp]]
-        set deck [split [read $channel] \n]
-        close $channel
-
         dict for {name size} [devices] {
             lassign $size w l
             lappend parameters ${name}_w $w ${name}_l $l
         }
-        set header [list \
-            ".lib [file join $models models cornerMOSlv.lib] mos_tt" \
-            ".lib [file join $models models cornerRES.lib] res_typ" \
-            ".temp 25" ".option seed=1" ".param vdd=$vdd"]
+        set header {}
         foreach {name value} $parameters {
             lappend header ".param $name=$value"
         }
-        set channel [open [file join $folder run.sp] w]
-        puts $channel [join [concat [lrange $deck 0 0] $header [lrange $deck 1 end]] \n]
+        set folder [file join $root build tests mbuf_1_timing $case]
+        set channel [open [file join $root tests cases second $case.sp]]
+        set deck [split [read $channel] \n]
         close $channel
-
-        set here [pwd]
-        cd $folder
-        try {
-            set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} log]
-        } finally {
-            cd $here
-        }
-        if {$status || [regexp -nocase -line {^.*(error|failed).*$} $log line]} {
-            error "$case deck failed: [expr {$status ? $log : $line}]"
-        }
-        return [list $folder $log]
+        list $folder [runDeck $folder $deck $header]
     }
 
     proc bench {} {

@@ -8,7 +8,6 @@ source [file join [file dirname [file normalize [info script]]] bench_procs.tcl]
 namespace eval pgen_1_hand {
     namespace import ::benchProcs::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable pdk $::env(PDK_ROOT)
     variable vdd 1.2
     variable scratch [file join $root build tests pgen_1_hand]
 
@@ -38,53 +37,17 @@ namespace eval pgen_1_hand {
     # schematic's sizes as parameters, in its own folder under build/tests.
     proc simulate {case {files {}}} {
         variable root
-        variable pdk
-        variable vdd
         variable scratch
-        set kit [file join $pdk ihp-sg13g2]
-        set models [file join $kit libs.tech ngspice]
-        set folder [file join $scratch $case]
-        file delete -force $folder
-        file mkdir $folder
-
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1"
-        foreach osdi {psp103 psp103_nqs r3_cmc mosvar} {
-            puts $channel "osdi '[file join $models osdi $osdi.osdi]'"
-        }
-        close $channel
-        foreach {name text} $files {
-            set channel [open [file join $folder $name] w]
-            puts $channel $text
-            close $channel
-        }
-
-        set channel [open [file join $root tests cases second $case.sp]]
-        set deck [split [read $channel] \n]
-        close $channel
-
-        set header [list \
-            ".lib [file join $models models cornerMOSlv.lib] mos_tt" \
-            ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
-            ".temp 25" ".option seed=1" ".param vdd=$vdd"]
+        set header {}
         dict for {name size} [devices] {
             lassign $size w l
             lappend header ".param ${name}_w=$w ${name}_l=$l"
         }
-        set channel [open [file join $folder run.sp] w]
-        puts $channel [join [concat [lrange $deck 0 0] $header [lrange $deck 1 end]] \n]
+        set channel [open [file join $root tests cases second $case.sp]]
+        set deck [split [read $channel] \n]
         close $channel
-
-        set here [pwd]
-        cd $folder
-        try {
-            set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} log]
-        } finally {
-            cd $here
-        }
-        if {$status || [regexp -nocase -line {^.*(error|failed).*$} $log line]} {
-            error "$case deck failed: [expr {$status ? $log : $line}]"
-        }
+        set folder [file join $scratch $case]
+        runDeck $folder $deck $header $files
         return $folder
     }
 

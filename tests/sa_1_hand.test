@@ -8,7 +8,6 @@ source [file join [file dirname [file normalize [info script]]] bench_procs.tcl]
 namespace eval sa_1_hand {
     namespace import ::benchProcs::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable pdk $::env(PDK_ROOT)
     variable vdd 1.2
     variable scratch [file join $root build tests sa_1_hand]
 
@@ -84,42 +83,11 @@ namespace eval sa_1_hand {
     # its own. Returns ngspice's output.
     proc run_deck {name deck extra} {
         variable root
-        variable pdk
-        variable vdd
         variable scratch
-        set kit [file join $pdk ihp-sg13g2]
-        set models [file join $kit libs.tech ngspice]
-        set folder [file join $scratch $name]
-        file delete -force $folder
-        file mkdir $folder
-
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1"
-        foreach osdi {psp103 psp103_nqs r3_cmc mosvar} {
-            puts $channel "osdi '[file join $models osdi $osdi.osdi]'"
-        }
-        close $channel
-
-        set header [list \
-            ".lib [file join $models models cornerMOSlv.lib] mos_tt" \
-            ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
-            ".include [file join $root cells egstm_sa_1 egstm_sa_1.spice]" \
-            ".temp 25" ".option seed=1" ".param vdd=$vdd" {*}$extra]
-        set channel [open [file join $folder run.sp] w]
-        puts $channel [join [concat [lrange $deck 0 0] $header [lrange $deck 1 end]] \n]
-        close $channel
-
-        set here [pwd]
-        cd $folder
-        try {
-            set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} log]
-        } finally {
-            cd $here
-        }
-        if {$status || [regexp -nocase -line {^.*(\merror\M|\mfailed\M|aborted|too small).*$} $log line]} {
-            error "$name deck failed: [expr {$status ? $log : $line}]"
-        }
-        return $log
+        # the bench prints "errors = N", so only whole words count
+        set fatal {(\merror\M|\mfailed\M|aborted|too small)}
+        set schematic ".include [file join $root cells egstm_sa_1 egstm_sa_1.spice]"
+        runDeck [file join $scratch $name] $deck [list $schematic {*}$extra] {} $fatal
     }
 
     proc lines {file} {
