@@ -214,7 +214,7 @@ The sense-amplifier flip-flop, a row cell of 20 sites, after the Alpha-style sen
      - the delayed pulse. Low precharges, the rising edge samples.
    * - D, DN
      - in
-     - differential data at MCML levels (VDD to VDD minus 330 mV), legal while D differs from DN
+     - differential data at MCML levels (VDD to VDD minus 330 mV), legal while D differs from DN. With D equal to DN, as while an MCML tail is off, the cell decides on its own offset.
 
 The latch has no reset, so after power-up Q holds whatever it settled to until the first evaluation. The Verilog model has no delays yet. They will come from the cell's Liberty.
 
@@ -273,7 +273,7 @@ Sign-off draws the 30 mismatch samples of sa_1_offset at tt alone. tests/sa_1_of
 egstm_pgen_1
 ------------
 
-The input-transition pulse generator, a row cell of 15 sites. A fast inverter makes AN, a chain of three like inverters (0.3/0.31 um, NMOS and PMOS) delays it to D1, DN and D, and one AOI22 gives Y = !(A & D | AN & DN), which is high while A and its delayed copy differ. So Y pulses once on either edge of A. The chain is the unit delay that egstm_dly_1 will reuse.
+The input-transition pulse generator, a row cell of 15 sites. A fast inverter makes AN, a chain of three like inverters (0.3/0.31 um, NMOS and PMOS) delays it to D1, DN and D, and one AOI22 gives Y = !(A & D | AN & DN), which is high while A and its delayed copy differ. So Y pulses once on either edge of A, provided the edges are at least one pulse width apart (410 ps at tt and 673 ps at ss, the width_fall_ps figures below). Closer edges give one merged pulse, a runt or none, and the Verilog model, which pulses after every edge, does not show that. The chain is the unit delay that egstm_dly_1 will reuse.
 
 Its Verilog model is written by hand as a pulse of width W = 400 ps on either edge, because the settled output is always 0 and a Liberty function cannot describe the pulse. signoff judges the cell by the pgen_1 bench instead of its logic and arcs checks.
 

@@ -6,7 +6,8 @@ module egstm_sa_1 (Q, QN, CLK, D, DN);
 	output Q, QN;
 	input CLK, D, DN;
 
-	// An equal pair leaves the sense nodes undecided, so nothing is stored
+	// D equal to DN is outside the legal inputs. The cell then decides on its
+	// own offset, and the model holds Q, so it does not show that.
 	reg state;
 	always @(posedge CLK)
 		if (D !== DN)
