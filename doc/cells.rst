@@ -273,7 +273,7 @@ Sign-off draws the 30 mismatch samples of sa_1_offset at tt alone. tests/sa_1_of
 egstm_pgen_1
 ------------
 
-The input-transition pulse generator, a row cell of 15 sites. A fast inverter makes AN, a chain of three like inverters (0.3/0.31 um, NMOS and PMOS) delays it to D1, DN and D, and one AOI22 gives Y = !(A & D | AN & DN), which is high while A and its delayed copy differ. So Y pulses once on either edge of A, provided the edges are at least one pulse width apart (410 ps at tt and 673 ps at ss, the width_fall_ps figures below). Closer edges give one merged pulse, a runt or none, and the Verilog model, which pulses after every edge, does not show that. The chain is the unit delay that egstm_dly_1 will reuse.
+The input-transition pulse generator, a row cell of 15 sites. A fast inverter makes AN, a chain of three like inverters (0.3/0.31 um, NMOS and PMOS) delays it to D1, DN and D, and one AOI22 gives Y = !(A & D | AN & DN), which is high while A and its delayed copy differ. So Y pulses once on either edge of A, provided the edges are at least twice the pulse width apart (820 ps at tt and 1346 ps at ss, twice the width_fall_ps figures below). Closer edges can give one merged pulse, a runt or none, and the Verilog model, which pulses after every edge, does not show that. The chain is the unit delay that egstm_dly_1 will reuse.
 
 Its Verilog model is written by hand as a pulse of width W = 400 ps on either edge, because the settled output is always 0 and a Liberty function cannot describe the pulse. signoff judges the cell by the pgen_1 bench instead of its logic and arcs checks.
 

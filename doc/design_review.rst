@@ -211,8 +211,8 @@ After the first cells one reviewer read the plan with the next three pieces of w
      - The template check requires every MCML signal pin to hold a landing square 0.21 um clear of the track, and egstm_mbuf_1's A and AN pins now run up to y 1.95 um.
      - template check cases pin-below-track-at-limit, pin-above-track-5nm-near, pin-over-track and their neighbours in tests/template.test
      - fixed
-   * - DR-32
-     - On the extracted cells, egstm_pgen_1 merges or drops edges of A closer than one pulse width, and egstm_sa_1 decides with D equal to DN. The cells document and models said otherwise.
+   * - DR-37
+     - On the extracted cells, egstm_pgen_1 merges or drops edges of A closer than twice the pulse width, and egstm_sa_1 decides with D equal to DN. The cells document and models said otherwise.
      - low
      - Both limits are stated there.
      - none

@@ -3,7 +3,7 @@
 // Written by hand, because the settled output is always 0 and a Liberty
 // function has no memory of the last value of A, so it cannot describe the pulse.
 //
-// A's edges must be at least one pulse width apart. The model does not merge
+// A's edges must be at least twice the pulse width apart. The model does not merge
 // or drop closer edges as the cell does.
 `timescale 1ns/1ps
 `celldefine
